@@ -1,0 +1,129 @@
+startup: bias and output stages after supply ramps of 1 us and 1 ms
+
+* Two copies of the bias and both amplifiers, each on its own supplies. Every supply
+* and the reference start at zero, and so does every 100 nF load capacitor.
+
+* FAST RAMP SUPPLIES (1 US)
+vsupply_fast supply_fast 0 pwl(0 0 1u {vdd})
+rsupply_fast supply_fast vdd_fast 0.5
+vreference_fast reference_fast 0 pwl(0 0 1u {vref})
+rreference_fast reference_fast vref_fast 1
+creference_fast vref_fast 0 100n
+
+* SLOW RAMP SUPPLIES (1 MS)
+vsupply_slow supply_slow 0 pwl(0 0 1m {vdd})
+rsupply_slow supply_slow vdd_slow 0.5
+vreference_slow reference_slow 0 pwl(0 0 1m {vref})
+rreference_slow reference_slow vref_slow 1
+creference_slow vref_slow 0 100n
+
+* FAST COPY
+xbias_fast ibias_i_fast ibias_q_fast vcm_fast vdd_fast vref_fast 0 bias_gen
+vbias_i_fast amp_bias_i_fast ibias_i_fast 0
+vbias_q_fast amp_bias_q_fast ibias_q_fast 0
+
+* Each ladder stand-in is its DC source resistance (summer, R2 and R3) from vref/2.
+rhalf_top_fast vref_fast half_fast 20k
+rhalf_bottom_fast half_fast 0 20k
+rladder_i_fast half_fast ladder_i_fast 24k
+rladder_q_fast half_fast ladder_q_fast 24k
+
+vamp_i_fast vdd_fast amp_vdd_i_fast 0
+vamp_q_fast vdd_fast amp_vdd_q_fast 0
+xamp_i_fast ladder_i_fast vcm_fast amp_bias_i_fast out_i_fast out_i_fast pin_i_fast amp_vdd_i_fast 0 output_amp
+xamp_q_fast ladder_q_fast vcm_fast amp_bias_q_fast out_q_fast out_q_fast pin_q_fast amp_vdd_q_fast 0 output_amp
+
+vpin_i_fast pin_i_fast load_i_fast 0
+cpin_i_fast load_i_fast 0 20p
+cblock_i_fast load_i_fast series_i_fast 100n ic=0
+rseries_i_fast series_i_fast electrode_i_fast 10k
+relectrode_i_fast electrode_i_fast tissue_i_fast 1k
+rtissue_i_fast tissue_i_fast 0 2k
+ctissue_i_fast tissue_i_fast 0 4.7n
+
+vpin_q_fast pin_q_fast load_q_fast 0
+cpin_q_fast load_q_fast 0 20p
+cblock_q_fast load_q_fast series_q_fast 100n ic=0
+rseries_q_fast series_q_fast electrode_q_fast 10k
+relectrode_q_fast electrode_q_fast tissue_q_fast 1k
+rtissue_q_fast tissue_q_fast 0 2k
+ctissue_q_fast tissue_q_fast 0 4.7n
+
+* SLOW COPY
+xbias_slow ibias_i_slow ibias_q_slow vcm_slow vdd_slow vref_slow 0 bias_gen
+vbias_i_slow amp_bias_i_slow ibias_i_slow 0
+vbias_q_slow amp_bias_q_slow ibias_q_slow 0
+
+rhalf_top_slow vref_slow half_slow 20k
+rhalf_bottom_slow half_slow 0 20k
+rladder_i_slow half_slow ladder_i_slow 24k
+rladder_q_slow half_slow ladder_q_slow 24k
+
+vamp_i_slow vdd_slow amp_vdd_i_slow 0
+vamp_q_slow vdd_slow amp_vdd_q_slow 0
+xamp_i_slow ladder_i_slow vcm_slow amp_bias_i_slow out_i_slow out_i_slow pin_i_slow amp_vdd_i_slow 0 output_amp
+xamp_q_slow ladder_q_slow vcm_slow amp_bias_q_slow out_q_slow out_q_slow pin_q_slow amp_vdd_q_slow 0 output_amp
+
+vpin_i_slow pin_i_slow load_i_slow 0
+cpin_i_slow load_i_slow 0 20p
+cblock_i_slow load_i_slow series_i_slow 100n ic=0
+rseries_i_slow series_i_slow electrode_i_slow 10k
+relectrode_i_slow electrode_i_slow tissue_i_slow 1k
+rtissue_i_slow tissue_i_slow 0 2k
+ctissue_i_slow tissue_i_slow 0 4.7n
+
+vpin_q_slow pin_q_slow load_q_slow 0
+cpin_q_slow load_q_slow 0 20p
+cblock_q_slow load_q_slow series_q_slow 100n ic=0
+rseries_q_slow series_q_slow electrode_q_slow 10k
+relectrode_q_slow electrode_q_slow tissue_q_slow 1k
+rtissue_q_slow tissue_q_slow 0 2k
+ctissue_q_slow tissue_q_slow 0 4.7n
+
+.control
+save vbias_i_fast#branch vbias_q_fast#branch vbias_i_slow#branch vbias_q_slow#branch
++ vamp_i_fast#branch vamp_q_fast#branch vamp_i_slow#branch vamp_q_slow#branch
++ vpin_i_fast#branch vpin_q_fast#branch vpin_i_slow#branch vpin_q_slow#branch
+tran 0.1u 1.4m 0 2u uic
+
+* FINAL VALUES
+meas tran ibias_i_fast_end avg i(vbias_i_fast) from=1.38m to=1.4m
+meas tran ibias_q_fast_end avg i(vbias_q_fast) from=1.38m to=1.4m
+meas tran ibias_i_slow_end avg i(vbias_i_slow) from=1.38m to=1.4m
+meas tran ibias_q_slow_end avg i(vbias_q_slow) from=1.38m to=1.4m
+let iref_ua = 1e6*min(min(ibias_i_fast_end, ibias_q_fast_end), min(ibias_i_slow_end, ibias_q_slow_end))
+print iref_ua
+
+* The 100 nF load still charges through 13 kOhm (1.3 ms) at the end of the run, so the
+* current delivered to the pin is taken off each amplifier's supply current.
+let quiescent_i_fast = i(vamp_i_fast) - i(vpin_i_fast)
+let quiescent_q_fast = i(vamp_q_fast) - i(vpin_q_fast)
+let quiescent_i_slow = i(vamp_i_slow) - i(vpin_i_slow)
+let quiescent_q_slow = i(vamp_q_slow) - i(vpin_q_slow)
+meas tran iamp_i_fast_end avg quiescent_i_fast from=1.38m to=1.4m
+meas tran iamp_q_fast_end avg quiescent_q_fast from=1.38m to=1.4m
+meas tran iamp_i_slow_end avg quiescent_i_slow from=1.38m to=1.4m
+meas tran iamp_q_slow_end avg quiescent_q_slow from=1.38m to=1.4m
+let iamp_1us_ua = 1e6*max(iamp_i_fast_end, iamp_q_fast_end)
+let iamp_1ms_ua = 1e6*max(iamp_i_slow_end, iamp_q_slow_end)
+print iamp_1us_ua iamp_1ms_ua
+
+* SETTLING
+* Last time outside 10% of the final value, counted from the start of the ramps.
+let outside_i_fast = abs(quiescent_i_fast - iamp_i_fast_end) gt 0.1*iamp_i_fast_end
+let outside_q_fast = abs(quiescent_q_fast - iamp_q_fast_end) gt 0.1*iamp_q_fast_end
+let outside_i_slow = abs(quiescent_i_slow - iamp_i_slow_end) gt 0.1*iamp_i_slow_end
+let outside_q_slow = abs(quiescent_q_slow - iamp_q_slow_end) gt 0.1*iamp_q_slow_end
+let amp_settle_1us_us = 1e6*max(vecmax(time*outside_i_fast), vecmax(time*outside_q_fast))
+let amp_settle_1ms_us = 1e6*max(vecmax(time*outside_i_slow), vecmax(time*outside_q_slow))
+print amp_settle_1us_us amp_settle_1ms_us
+
+* Peak current after each ramp, for the shoot-through
+meas tran ipeak_i_fast max quiescent_i_fast from=2u to=1.4m
+meas tran ipeak_i_slow max quiescent_i_slow from=1m to=1.4m
+let ipeak_1us_ua = 1e6*ipeak_i_fast
+let ipeak_1ms_ua = 1e6*ipeak_i_slow
+print ipeak_1us_ua ipeak_1ms_ua
+.endc
+
+.end

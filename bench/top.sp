@@ -1,0 +1,88 @@
+denharm top: whole circuit on transistors with the counter and the pin loads
+.include $ROOT/netlist/denharm.sp
+.include $ROOT/trim/codes.sp
+
+* The flops stop longer steps with 'timestep too small' at clock edges, so the
+* step is held at 0.25 ns (see doc/design_notes.rst).
+.option method=gear klu reltol=1e-3 gminsteps=0
+
+* The operating point is the counter's reset state, which puts the pins away from
+* vcm. The 100 nF capacitors are started at vcm through .ic on their far plates,
+* set from a first operating point, because charging them through the load takes ms.
+.param vac_i = 0
+.param vac_q = 0
+.ic v(ac_i)={vac_i} v(ac_q)={vac_q}
+
+* SUPPLIES AND REFERENCE
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 0.5
+rvss vss 0 0.5
+vvref vref_src 0 {vref}
+rvref vref_src vref 1
+cvref vref 0 100n
+
+* CLOCK AND RESET
+vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
+rclk clk_src clk 50
+vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})
+
+* TRIM CODE OF THIS PROCESS CORNER
+vtrim0 trim0 0 {vdd*trim_bit0}
+vtrim1 trim1 0 {vdd*trim_bit1}
+vtrim2 trim2 0 {vdd*trim_bit2}
+vtrim3 trim3 0 {vdd*trim_bit3}
+
+xdut clk rst_n trim0 trim1 trim2 trim3 out_i out_q vdd vref vss denharm
+
+* PIN LOADS
+cpin_i out_i 0 20p
+cac_i out_i ac_i 100n
+rcable_i ac_i el_i 10k
+relectrode_i el_i body_i 1k
+rbody_i body_i 0 2k
+cbody_i body_i 0 4.7n
+
+cpin_q out_q 0 20p
+cac_q out_q ac_q 100n
+rcable_q ac_q el_q 10k
+relectrode_q el_q body_q 1k
+rbody_q body_q 0 2k
+cbody_q body_q 0 4.7n
+
+.control
+op
+let vac_i_op = v(out_i) - v(xdut.vcm)
+let vac_q_op = v(out_q) - v(xdut.vcm)
+alterparam vac_i = $&vac_i_op
+alterparam vac_q = $&vac_q_op
+reset
+
+* reset released at 0.2 us, settle to 1.2 us, then analyse 2 whole periods
+save out_i out_q vdd_src vref_src vvdd#branch vvref#branch xdut.xamp_i.gn xdut.xamp_q.gn
+tran 0.25n 3.2u 0 0.25n
+
+* POWER OVER THE WINDOW
+meas tran idd_avg avg i(vvdd) from=1.2u to=3.2u
+meas tran iref_avg avg i(vvref) from=1.2u to=3.2u
+let power_mw = -(idd_avg * v(vdd_src)[0] + iref_avg * v(vref_src)[0]) * 1e3
+let idd_ua = -idd_avg * 1e6
+let iref_ua = -iref_avg * 1e6
+print power_mw idd_ua iref_ua
+
+* SETTLING: NMOS GATE AVERAGE OVER THE LAST TWO PERIODS
+meas tran gate_i_early avg v(xdut.xamp_i.gn) from=1.2u to=2.2u
+meas tran gate_i_late avg v(xdut.xamp_i.gn) from=2.2u to=3.2u
+meas tran gate_q_early avg v(xdut.xamp_q.gn) from=1.2u to=2.2u
+meas tran gate_q_late avg v(xdut.xamp_q.gn) from=2.2u to=3.2u
+let gate_drift_i_mv = abs(gate_i_late - gate_i_early) * 1e3
+let gate_drift_q_mv = abs(gate_q_late - gate_q_early) * 1e3
+let settle_gate_drift_mv = max(gate_drift_i_mv, gate_drift_q_mv)
+print gate_drift_i_mv gate_drift_q_mv settle_gate_drift_mv
+
+* WAVEFORM FOR THE MEASUREMENT
+linearize v(out_i) v(out_q)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(out_i) v(out_q)
+.endc
+.end

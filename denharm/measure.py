@@ -1,0 +1,168 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+F0_HZ = 1.0e6
+PERIODS = 2
+SAMPLES_PER_PERIOD = 1024
+HIGHEST = 17
+THD_HARMONICS = range(2, 14)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wave(path):
+    """Return (time, columns, names) from a wrdata file with vector names in its first line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    if not lines:
+        raise MeasureError(f"{path}: empty waveform file")
+
+    names = lines[0].split()
+    if len(names) < 3 or names[0] != "time":
+        raise MeasureError(f"{path}: first line must name time and two vectors, got {lines[0]!r}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {len(names)}")
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+
+    data = np.array(rows)
+    if len(data) < 2 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: too few rows or a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return data[:, 0], data[:, 1:], names[1:]
+
+
+def harmonics(time, signal, f0=F0_HZ, periods=PERIODS, highest=HIGHEST):
+    """Complex amplitudes of harmonics 0..highest over the last whole periods.
+
+    Index n holds harmonic n as a peak phasor, so x(t) = sum |c| cos(2 pi n f0 t + arg c).
+    """
+    period = 1.0 / f0
+    stop = time[-1]
+    start = stop - periods * period
+    if start < time[0] - 1e-12 * period:
+        raise MeasureError(
+            f"record holds {(stop - time[0]) / period:.2f} periods, {periods} whole periods are needed"
+        )
+    count = periods * SAMPLES_PER_PERIOD
+    grid = start + np.arange(count) * (periods * period / count)
+    samples = np.interp(grid, time, signal)
+    spectrum = np.fft.rfft(samples) / count
+    bins = np.arange(highest + 1) * periods
+    amplitudes = spectrum[bins] * 2.0
+    amplitudes[0] /= 2.0
+    # refer the phase to t = 0 rather than to the window start
+    phase_shift = np.exp(-2j * np.pi * np.arange(highest + 1) * f0 * start)
+    phase_shift[0] = 1.0
+    return amplitudes * np.conj(phase_shift)
+
+
+def dbc(amplitudes, n):
+    return 20.0 * math.log10(max(abs(amplitudes[n]), 1e-30) / abs(amplitudes[1]))
+
+
+def thd_dbc(amplitudes, orders=THD_HARMONICS):
+    power = sum(abs(amplitudes[n]) ** 2 for n in orders)
+    return 10.0 * math.log10(max(power, 1e-60) / abs(amplitudes[1]) ** 2)
+
+
+def quadrature_error_deg(i_amplitudes, q_amplitudes):
+    """Lag of Q behind I, less 90 degrees, wrapped to (-180, 180]."""
+    lag = math.degrees(np.angle(i_amplitudes[1]) - np.angle(q_amplitudes[1]))
+    error = (lag - 90.0) % 360.0
+    return error - 360.0 if error > 180.0 else error
+
+
+def worst(values):
+    return max(values)
+
+
+def top_figures(time, i_signal, q_signal, periods=PERIODS):
+    hi = harmonics(time, i_signal, periods=periods)
+    hq = harmonics(time, q_signal, periods=periods)
+    for name, h in (("I", hi), ("Q", hq)):
+        if abs(h[1]) < 1e-6:
+            raise MeasureError(f"{name} pin carries no fundamental")
+
+    figures = {}
+    figures["thd_i_dbc"] = thd_dbc(hi)
+    figures["thd_q_dbc"] = thd_dbc(hq)
+    figures["thd_worst_dbc"] = worst([figures["thd_i_dbc"], figures["thd_q_dbc"]])
+    figures["fund_i_mv"] = abs(hi[1]) * 1e3
+    figures["fund_q_mv"] = abs(hq[1]) * 1e3
+    figures["iq_phase_error_deg"] = quadrature_error_deg(hi, hq)
+    figures["dc_i_mv"] = hi[0].real * 1e3
+    figures["dc_q_mv"] = hq[0].real * 1e3
+    for pin, h in (("i", hi), ("q", hq)):
+        for n in range(2, HIGHEST + 1):
+            figures[f"h{n}_{pin}_dbc"] = dbc(h, n)
+        figures[f"hd2_{pin}_dbc"] = figures[f"h2_{pin}_dbc"]
+    return figures
+
+
+def summer_figures(time, i_signal, q_signal, periods=PERIODS):
+    hi = harmonics(time, i_signal, periods=periods)
+    hq = harmonics(time, q_signal, periods=periods)
+    figures = {
+        "hd3_i_dbc": dbc(hi, 3),
+        "hd3_q_dbc": dbc(hq, 3),
+        "sum_fund_i_mv": abs(hi[1]) * 1e3,
+        "sum_fund_q_mv": abs(hq[1]) * 1e3,
+    }
+    figures["hd3_worst_dbc"] = worst([figures["hd3_i_dbc"], figures["hd3_q_dbc"]])
+    for pin, h in (("i", hi), ("q", hq)):
+        for n in (5, 7, 9, 11, 13):
+            figures[f"sum_h{n}_{pin}_dbc"] = dbc(h, n)
+    return figures
+
+
+KINDS = {"top": top_figures, "summer": summer_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="denharm output measurement")
+    parser.add_argument("kind", choices=sorted(KINDS))
+    parser.add_argument("wave", nargs="?", help="waveform file (default $SIGNOFF_DIR/wave.txt)")
+    parser.add_argument("--periods", type=int, default=PERIODS, help="whole periods analysed")
+    args = parser.parse_args(argv)
+
+    wave = args.wave
+    if wave is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("measure: no waveform given and SIGNOFF_DIR is unset", file=sys.stderr)
+            return 2
+        wave = Path(folder) / "wave.txt"
+
+    try:
+        time, columns, _ = read_wave(wave)
+        figures = KINDS[args.kind](time, columns[:, 0], columns[:, 1], periods=args.periods)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+// Reset test: no output may stay unknown once rst_n has been asserted.
+`timescale 1ns / 1ps
+module johnson_counter_reset_tb;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'bx;
+  logic [15:0] phase;
+  int          unknown = 0;
+
+  johnson_counter dut (.clk(clk), .rst_n(rst_n), .phase(phase));
+
+  always #31.25 clk = ~clk;
+
+  task automatic count_unknown(input string when);
+    for (int k = 0; k < 16; k++) begin
+      if ($isunknown(phase[k])) begin
+        unknown++;
+        $display("UNKNOWN phase[%0d] %s", k, when);
+      end
+    end
+  endtask
+
+  initial begin
+    // power-up with no defined state
+    repeat (3) @(posedge clk);
+    #5 rst_n = 1'b0;
+    #1 count_unknown("during reset");
+    if (phase !== 16'hff00) begin
+      unknown++;
+      $display("FAIL reset state %h, expected ff00", phase);
+    end
+
+    // release between clock edges and run
+    @(negedge clk) rst_n = 1'b1;
+    for (int n = 0; n < 40; n++) begin
+      @(negedge clk);
+      count_unknown($sformatf("at clock %0d after release", n));
+    end
+
+    // assert asynchronously mid-period
+    #7 rst_n = 1'b0;
+    #1 count_unknown("after a second reset");
+    if (phase !== 16'hff00) begin
+      unknown++;
+      $display("FAIL second reset state %h, expected ff00", phase);
+    end
+
+    $display("unknown_outputs = %0d", unknown);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,110 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from denharm import measure
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# ideal 50% square wave: Hn = 1/n for odd n, so H3 is 20 log10(1/3)
+SQUARE_H3_DBC = 20 * math.log10(1 / 3)
+SQUARE_THD_DBC = 10 * math.log10(sum(1 / n**2 for n in (3, 5, 7, 9, 11, 13)))
+
+
+def figures(name):
+    time, columns, _ = measure.read_wave(CASES / name)
+    return measure.top_figures(time, columns[:, 0], columns[:, 1])
+
+
+def test_square_wave_harmonics():
+    result = figures("square.txt")
+    assert result["h3_i_dbc"] == pytest.approx(-9.54, abs=0.02)
+    assert result["h3_i_dbc"] == pytest.approx(SQUARE_H3_DBC, abs=0.02)
+    assert result["thd_i_dbc"] == pytest.approx(-7.03, abs=0.02)
+    assert result["thd_i_dbc"] == pytest.approx(SQUARE_THD_DBC, abs=0.02)
+    assert result["h5_i_dbc"] == pytest.approx(20 * math.log10(1 / 5), abs=0.02)
+    assert result["hd2_i_dbc"] < -100
+    # levels -0.1 V and 0.9 V: the fundamental is 4/pi of the 0.5 V half swing
+    assert result["fund_i_mv"] == pytest.approx(4 / math.pi * 500, rel=1e-3)
+
+
+def test_square_wave_quadrature():
+    result = figures("square.txt")
+    assert result["iq_phase_error_deg"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_phase_error_sign():
+    assert figures("lag_90p7_i_worse.txt")["iq_phase_error_deg"] == pytest.approx(0.7, abs=0.01)
+    assert figures("lag_89p3_q_worse.txt")["iq_phase_error_deg"] == pytest.approx(-0.7, abs=0.01)
+
+
+def test_swapped_pins_read_as_half_a_turn_out():
+    # Q leads I by 90.7 degrees here, so the error is 180 - 0.7
+    error = figures("swapped.txt")["iq_phase_error_deg"]
+    assert error == pytest.approx(179.3, abs=0.01)
+    assert abs(error) > 1
+
+
+def test_worst_thd_takes_either_pin():
+    i_worse = figures("lag_90p7_i_worse.txt")
+    assert i_worse["thd_i_dbc"] == pytest.approx(-40.0, abs=0.02)
+    assert i_worse["thd_q_dbc"] == pytest.approx(-55.0, abs=0.02)
+    assert i_worse["thd_worst_dbc"] == i_worse["thd_i_dbc"]
+
+    q_worse = figures("lag_89p3_q_worse.txt")
+    assert q_worse["thd_i_dbc"] == pytest.approx(-58.0, abs=0.02)
+    assert q_worse["thd_q_dbc"] == pytest.approx(-45.0, abs=0.02)
+    assert q_worse["thd_worst_dbc"] == q_worse["thd_q_dbc"]
+    assert q_worse["hd2_i_dbc"] == pytest.approx(-58.0, abs=0.02)
+
+
+def test_fundamental_amplitudes():
+    result = figures("lag_89p3_q_worse.txt")
+    assert result["fund_i_mv"] == pytest.approx(200.0, abs=0.1)
+    assert result["fund_q_mv"] == pytest.approx(210.0, abs=0.1)
+
+
+def test_truncated_record_fails():
+    with pytest.raises(measure.MeasureError, match="whole periods"):
+        figures("truncated.txt")
+
+
+def test_garbled_record_fails():
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        figures("garbled.txt")
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such"):
+        measure.read_wave(tmp_path / "wave.txt")
+
+
+@pytest.mark.parametrize("name", ["truncated.txt", "garbled.txt"])
+def test_command_exits_nonzero_on_bad_record(name):
+    run = subprocess.run(
+        [sys.executable, "-m", "denharm.measure", "top", str(CASES / name)],
+        capture_output=True, text=True, cwd=CASES.parent.parent,
+    )
+    assert run.returncode != 0
+    assert "measure:" in run.stderr
+    assert " = " not in run.stdout
+
+
+def test_command_prints_figures():
+    run = subprocess.run(
+        [sys.executable, "-m", "denharm.measure", "top", str(CASES / "square.txt")],
+        capture_output=True, text=True, cwd=CASES.parent.parent, check=True,
+    )
+    lines = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(lines["thd_worst_dbc"]) == pytest.approx(-7.03, abs=0.02)
+
+
+def test_summer_hd3():
+    time, columns, _ = measure.read_wave(CASES / "lag_90p7_i_worse.txt")
+    result = measure.summer_figures(time, columns[:, 0], columns[:, 1])
+    assert result["hd3_i_dbc"] == pytest.approx(-40.0, abs=0.02)
+    assert result["hd3_q_dbc"] == pytest.approx(-55.0, abs=0.02)
+    assert result["hd3_worst_dbc"] == result["hd3_i_dbc"]

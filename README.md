@@ -1,0 +1,52 @@
+# denharm
+
+denharm is a quadrature 1 MHz sine source for a wearable bio-impedance chip on IHP
+SG13G2. It delivers I and Q sinusoids of 200 mV peak at two pins by digital harmonic
+cancellation. A self-correcting 16-state Johnson counter at 16 MHz gives sixteen
+phases 22.5 degrees apart. Each output sums seven of them through rppd strings whose
+counts follow cos(22.5 degrees x k), which cancels every odd harmonic below the 15th.
+A trimmed third-order RC ladder removes H15 and H17, and a class-AB amplifier drives
+each pin through 1 kOhm.
+
+```
+ clk 16 MHz ─► johnson_counter ─16 phases─► square_drivers ─14 taps─► summer_array ─sum_i─► rc_ladder ─► output_amp ─► out_i
+ rst_n ──────►   (8 flops)                  (retiming flops,            (I and Q rppd     ─sum_q─► rc_ladder ─► output_amp ─► out_q
+                                              0 / vref taps)              strings)                   ▲ trim[3:0]    ▲ vcm, bias
+ vref 0.8 V ─────────────────────────────────► square_drivers, bias_gen (vcm = vref/2) ─────────────────────────────┘
+```
+
+## Blocks
+
+| cell | file | content |
+|---|---|---|
+| johnson_counter | `rtl/johnson_counter.sv`, written to SPICE by `make counter` | 8 flops, majority correction on stages 0 and 4 |
+| square_drivers | `netlist/square_drivers.sp` | clock buffer, 14 retiming flops, identical predrivers, drivers switching 0 to vref |
+| summer_array | `netlist/summer_array.sp` | 11, 10, 8 and 4 strings of four 53 kOhm rppd units for each output |
+| rc_ladder | `netlist/rc_ladder.sp` | C1 on the sum node, R2, C2, R3, C3, 4-bit cmim banks |
+| output_amp | `netlist/output_amp.sp` | folded-cascode PMOS input, class-AB output, Rin = Rf = 50 kOhm, 1 kOhm to the pin |
+| bias_gen | `netlist/bias_gen.sp` | weak-inversion beta multiplier with start-up, vcm divider |
+| denharm | `netlist/denharm.sp` | top level |
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45
+with the IHP SG13G2 models under `$PDK_ROOT`, Yosys with read_slang, Icarus Verilog and
+Python 3 with numpy and pytest. `signoff run` judges every row of the specification on
+the benches listed in `signoff/denharm.toml`. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending` with its reason.
+
+## Use
+
+```
+make typ     # THD, amplitude and I/Q phase of both pins at tt
+make test    # unit tests, counter benches, signoff run, and the pending list
+```
+
+`make corners` repeats `make typ` at tt, ss_cold and ff_hot, `make mc SEED=7` runs the
+top bench with 8 fixed mismatch seeds, and `make trim` searches the trim codes again and
+rewrites `trim/codes.sp`. `.ci/run` installs what CI needs and calls `make test`.
