@@ -41,6 +41,8 @@ xinput_i filtered_i virtual_ground vss rppd w=0.5u l=98.2u
 xinput_q filtered_q virtual_ground vss rppd w=0.5u l=98.2u
 vvirtual virtual_ground 0 0.4
 
+.option klu reltol=1e-3
+
 .control
 save v(clk) v(half) v(sum_i) v(sum_q)
 + v(tap_i0) v(tap_i1) v(tap_i2) v(tap_i3) v(tap_i4) v(tap_i5) v(tap_i6)
@@ -49,17 +51,17 @@ save v(clk) v(half) v(sum_i) v(sum_q)
 
 * Hold the step at 0.25 ns. With longer steps the run stops at a clock edge with
 * 'timestep too small' (seen at 0.5 ns and at the default step).
-tran 1n 2.2u 0.9u 0.25n
+tran 1n 1.7u 0.6u 0.25n
 
 * TAP DELAYS
 * Every tap edge is taken modulo the clock period from one clock edge, rising and falling.
-meas tran clock_edge when v(clk)=v(half) rise=1 from=1.1u
+meas tran clock_edge when v(clk)=v(half) rise=1 from=0.65u
 let period = 62.5n
 let delay_max = 0
 let delay_min = 1
 foreach tap tap_i0 tap_i1 tap_i2 tap_i3 tap_i4 tap_i5 tap_i6 tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6
-  meas tran edge_rise when v($tap)=0.4 rise=1 from=1.1u
-  meas tran edge_fall when v($tap)=0.4 fall=1 from=1.1u
+  meas tran edge_rise when v($tap)=0.4 rise=1 from=0.65u
+  meas tran edge_fall when v($tap)=0.4 fall=1 from=0.65u
   let offset = edge_rise - clock_edge
   let delay_rise = offset - period*floor(offset/period)
   let offset = edge_fall - clock_edge
@@ -78,8 +80,8 @@ print tap_skew_ps tap_delay_ps
 * POWER
 let reference_power = -i(vreference)*v(vref_ext)
 let supply_power = -i(vsupply)*v(vdd_ext)
-meas tran reference_average avg reference_power from=1.2u to=2.2u
-meas tran supply_average avg supply_power from=1.2u to=2.2u
+meas tran reference_average avg reference_power from=0.7u to=1.7u
+meas tran supply_average avg supply_power from=0.7u to=1.7u
 let vref_power_uw = reference_average*1e6
 let vdd_power_uw = supply_average*1e6
 print vref_power_uw vdd_power_uw

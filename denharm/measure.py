@@ -142,7 +142,7 @@ def main(argv=None):
     parser.add_argument("kind", choices=sorted(KINDS))
     parser.add_argument("wave", nargs="?", help="waveform file (default $SIGNOFF_DIR/wave.txt)")
     parser.add_argument("--periods", type=int, default=PERIODS, help="whole periods analysed")
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
 
     wave = args.wave
     if wave is None:

@@ -108,3 +108,12 @@ def test_summer_hd3():
     assert result["hd3_i_dbc"] == pytest.approx(-40.0, abs=0.02)
     assert result["hd3_q_dbc"] == pytest.approx(-55.0, abs=0.02)
     assert result["hd3_worst_dbc"] == result["hd3_i_dbc"]
+
+
+def test_one_period_gives_the_same_square_harmonics():
+    run = subprocess.run(
+        [sys.executable, "-m", "denharm.measure", "top", "--periods", "1", str(CASES / "square.txt")],
+        capture_output=True, text=True, cwd=CASES.parent.parent, check=True,
+    )
+    lines = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(lines["h3_i_dbc"]) == pytest.approx(-9.54, abs=0.02)
