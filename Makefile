@@ -39,10 +39,10 @@ unit:
 
 # SIMULATION
 typ: counter
-	$(SIGNOFF) sim $(CONFIG) top --corner tt | $(SHOW)
+	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0 | $(SHOW)
 
 corners: counter
-	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) top --corner $$corner | $(SHOW); done
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) top --corner $$corner --samples 0 | $(SHOW); done
 
 mc: counter
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples $(SAMPLES) --seed $(SEED) | $(SHOW)

@@ -50,6 +50,8 @@ ctissue_q load3_q 0 4.7n
 .nodeset v(xamp_i.gp)=0.7 v(xamp_i.gn)=0.34 v(xamp_i.tail)=0.8 v(xamp_i.inn)=0.4 v(amp_i)=0.4
 .nodeset v(xamp_q.gp)=0.7 v(xamp_q.gn)=0.34 v(xamp_q.tail)=0.8 v(xamp_q.inn)=0.4 v(amp_q)=0.4
 
+.option gminsteps=0
+
 .control
 save amp_i amp_q vinject_i#branch vinject_q#branch
 

@@ -14,7 +14,7 @@ creference vref 0 100n
 vclock clk_ext 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 rclock clk_ext clk 50
 vhalf half 0 {vdd/2}  $ clock threshold for the delay measurement
-vreset rst_n 0 pwl(0 0 150n 0 151n {vdd})
+vreset rst_n 0 pwl(0 0 100n 0 101n {vdd})
 
 * TRIM CODE
 vtrim0 trim0 0 {vdd*trim_bit0}
@@ -51,17 +51,17 @@ save v(clk) v(half) v(sum_i) v(sum_q)
 
 * Hold the step at 0.25 ns. With longer steps the run stops at a clock edge with
 * 'timestep too small' (seen at 0.5 ns and at the default step).
-tran 1n 1.7u 0.6u 0.25n
+tran 1n 1.5u 0.45u 0.25n
 
 * TAP DELAYS
 * Every tap edge is taken modulo the clock period from one clock edge, rising and falling.
-meas tran clock_edge when v(clk)=v(half) rise=1 from=0.65u
+meas tran clock_edge when v(clk)=v(half) rise=1 from=0.5u
 let period = 62.5n
 let delay_max = 0
 let delay_min = 1
 foreach tap tap_i0 tap_i1 tap_i2 tap_i3 tap_i4 tap_i5 tap_i6 tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6
-  meas tran edge_rise when v($tap)=0.4 rise=1 from=0.65u
-  meas tran edge_fall when v($tap)=0.4 fall=1 from=0.65u
+  meas tran edge_rise when v($tap)=0.4 rise=1 from=0.5u
+  meas tran edge_fall when v($tap)=0.4 fall=1 from=0.5u
   let offset = edge_rise - clock_edge
   let delay_rise = offset - period*floor(offset/period)
   let offset = edge_fall - clock_edge
@@ -80,8 +80,8 @@ print tap_skew_ps tap_delay_ps
 * POWER
 let reference_power = -i(vreference)*v(vref_ext)
 let supply_power = -i(vsupply)*v(vdd_ext)
-meas tran reference_average avg reference_power from=0.7u to=1.7u
-meas tran supply_average avg supply_power from=0.7u to=1.7u
+meas tran reference_average avg reference_power from=0.5u to=1.5u
+meas tran supply_average avg supply_power from=0.5u to=1.5u
 let vref_power_uw = reference_average*1e6
 let vdd_power_uw = supply_average*1e6
 print vref_power_uw vdd_power_uw

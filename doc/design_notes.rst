@@ -95,9 +95,12 @@ Transient stops at clock edges
   it at full size were KLU, trapezoidal or backward-Euler integration, reltol 1e-4,
   vntol up to 1e-4, abstol 1e-10, itl4 100, rshunt, gmin 1e-10, a larger pivot
   threshold and 1 nF of decoupling. Holding the step at 0.25 ns let the summer bench
-  and the top bench finish at tt, at a cost of about 2.5 minutes of CPU for every
-  microsecond of the whole circuit. We keep the 0.25 ns limit in both benches and
-  list the runs that still stop in ``signoff/pending``.
+  and the top bench finish at tt (top: 5 min 14 s of CPU for 3.2 us, ``signoff sim
+  signoff/denharm.toml top --corner tt --samples 0``). We keep the 0.25 ns limit in
+  both benches, keep the records short (the top bench settles for 1 us after reset
+  and analyses 2 periods, the summer bench analyses 1), and list every run that
+  still stops in ``signoff/pending``. The cause lies in the simulator or the kit's
+  compiled PSP model, and we have not found it.
 
 
 Lumped summer in the filter bench

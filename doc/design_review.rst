@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed once before design work, by hand calculation. The table
 keeps each finding with its failing case, its severity, the fix, and the bench
-that now covers it. Figures are schematic figures at tt from the runs named in
-the last column; a dash means the bench does not exist yet.
+that now covers it. Figures are schematic figures at tt from the ``signoff run`` of
+2026-12-22 that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -22,21 +22,21 @@ the last column; a dash means the bench does not exist yet.
      - serious
      - Rin = 50 kOhm rppd, Rf/Rin = 1.0 from one 12.5 kOhm unit, small Cf across Rf
      - top (fund_i_mv, fund_q_mv), filter
-     - see the README results table
+     - 203.9 and 204.3 mV, filter corner 2.465 MHz
    * - 2
      - One string of four units for w0 matches to 1.06%, worst of 30 seeds near
        -52.7 dBc of HD3
      - serious
      - every weight is 11, 10, 8 or 4 identical strings of four units
      - summer, 30 seeds at tt
-     - see the README results table
+     - nominal HD3 -70.2 dBc, seeds in the report
    * - 3
      - Strings of unequal length have unequal distributed delay, a systematic
        HD3 of -55.6 dBc at W = 1 um
      - serious
      - weights differ only in their count of identical strings
      - summer on the schematic with the rppd model capacitance
-     - see the README results table
+     - HD3 -70.2 dBc (I), -70.2 dBc (Q)
    * - 4
      - The 1 kOhm and 20 pF corner (8 MHz) sits at crossover and costs 5 to 10
        degrees
@@ -52,27 +52,27 @@ the last column; a dash means the bench does not exist yet.
      - Cab 6 pF with 2.65 MOhm rhigh (divider 0.95, corner 10 kHz), output NMOS
        at L = 0.5 um
      - top (hd2_i_dbc, hd2_q_dbc)
-     - see the README results table
+     - -71.5 and -64.8 dBc
    * - 6
      - Summer power with C1 on the node is 13% above the plan
      - minor
      - 45 uW booked for both summers
      - top (power_mw)
-     - see the README results table
+     - 0.406 mW, summers 47.3 uW from vref
    * - 7
      - Driver load scales the retiming flop delay, about 200 ps between w0 and
        w3 taps
      - moderate
      - identical predriver after every flop, dummy gate load on the smaller taps
      - summer (tap_skew_ps)
-     - see the README results table
+     - 5 ps
    * - 8
      - rppd mismatch draws have a mean of one sigma, so ratios of unequal shapes
        take a fixed bias
      - minor
      - Rf and Rin, the vcm pair and the summer units each use one unit geometry
      - summer and top mismatch runs
-     - see the README results table
+     - I/Q phase error -0.11 degree nominal, seeds in the report
    * - 9
      - Cab starts empty after power-up, the output stage shoots through (ff_hot)
        or runs class B (ss_cold) for 100 to 150 us
@@ -88,4 +88,4 @@ the last column; a dash means the bench does not exist yet.
      - the bench starts each 100 nF at vcm through .ic on its far plate, set from
        a first operating point, and prints the drift of the NMOS gate average
      - top (settle_gate_drift_mv)
-     - see the README results table
+     - 0.35 mV

@@ -20,15 +20,19 @@ module johnson_counter_reset_tb;
     end
   endtask
 
+  task automatic check_reset_state(input string when);
+    count_unknown(when);
+    if (phase !== 16'hff00) begin
+      unknown++;
+      $display("FAIL %s: state %h, expected ff00", when, phase);
+    end
+  endtask
+
   initial begin
     // power-up with no defined state
     repeat (3) @(posedge clk);
     #5 rst_n = 1'b0;
-    #1 count_unknown("during reset");
-    if (phase !== 16'hff00) begin
-      unknown++;
-      $display("FAIL reset state %h, expected ff00", phase);
-    end
+    #1 check_reset_state("during reset");
 
     // release between clock edges and run
     @(negedge clk) rst_n = 1'b1;
@@ -39,11 +43,7 @@ module johnson_counter_reset_tb;
 
     // assert asynchronously mid-period
     #7 rst_n = 1'b0;
-    #1 count_unknown("after a second reset");
-    if (phase !== 16'hff00) begin
-      unknown++;
-      $display("FAIL second reset state %h, expected ff00", phase);
-    end
+    #1 check_reset_state("after a second reset");
 
     $display("unknown_outputs = %0d", unknown);
     $finish;
