@@ -100,7 +100,17 @@ Transient stops at clock edges
   both benches, keep the records short (the top bench settles for 1 us after reset
   and analyses 2 periods, the summer bench analyses 1), and list every run that
   still stops in ``signoff/pending``. The cause lies in the simulator or the kit's
-  compiled PSP model, and we have not found it.
+  compiled PSP model, and we have not found it. In the first full run 2 of the 30
+  summer seeds still stopped, both at the reset release. With the reset moved to
+  100 ns and a 1.5 us record, all 30 seeds and all 11 top runs finished in the CI run
+  of 2026-12-22.
+
+Loop-gain operating point at ss_cold
+  The amp_loop bench recomputes the operating point for each of its four AC runs. At
+  ss_cold the fourth one spent over 9 minutes in gmin and source stepping. The bench
+  now skips gmin stepping (``gminsteps=0``) and finishes in 25 s, with the same phase
+  margin. signoff notes that one of its operating points came from ngspice's
+  transient fallback, so the bias point of that run is not proven settled.
 
 
 Lumped summer in the filter bench

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by hand calculation. The table
+The architecture was reviewed once before design work, by hand calculation. The table
 keeps each finding with its failing case, its severity, the fix, and the bench
-that now covers it. Figures are schematic figures at tt from the ``signoff run`` of
-2026-12-22 that the README names.
+that now covers it. Figures are schematic figures from the ``signoff run`` of 2026-12-22
+that the README names, at tt unless seeds are named.
 
 .. list-table::
    :header-rows: 1
@@ -29,14 +29,14 @@ that now covers it. Figures are schematic figures at tt from the ``signoff run``
      - serious
      - every weight is 11, 10, 8 or 4 identical strings of four units
      - summer, 30 seeds at tt
-     - nominal HD3 -70.2 dBc, seeds in the report
+     - worst of 30 seeds -67.8 dBc
    * - 3
      - Strings of unequal length have unequal distributed delay, a systematic
        HD3 of -55.6 dBc at W = 1 um
      - serious
      - weights differ only in their count of identical strings
      - summer on the schematic with the rppd model capacitance
-     - HD3 -70.2 dBc (I), -70.2 dBc (Q)
+     - 30 seeds from -72.3 to -67.8 dBc
    * - 4
      - The 1 kOhm and 20 pF corner (8 MHz) sits at crossover and costs 5 to 10
        degrees
@@ -54,7 +54,7 @@ that now covers it. Figures are schematic figures at tt from the ``signoff run``
      - top (hd2_i_dbc, hd2_q_dbc)
      - -71.5 and -64.8 dBc
    * - 6
-     - Summer power with C1 on the node is 13% above the plan
+     - Summer power with C1 on the node is 13% above its budget
      - minor
      - 45 uW booked for both summers
      - top (power_mw)
@@ -65,14 +65,14 @@ that now covers it. Figures are schematic figures at tt from the ``signoff run``
      - moderate
      - identical predriver after every flop, dummy gate load on the smaller taps
      - summer (tap_skew_ps)
-     - 5 ps
+     - 23 to 56 ps over 30 seeds
    * - 8
      - rppd mismatch draws have a mean of one sigma, so ratios of unequal shapes
        take a fixed bias
      - minor
      - Rf and Rin, the vcm pair and the summer units each use one unit geometry
      - summer and top mismatch runs
-     - I/Q phase error -0.11 degree nominal, seeds in the report
+     - I/Q phase error -0.11 degree, -0.25 degree worst of 8 seeds
    * - 9
      - Cab starts empty after power-up, the output stage shoots through (ff_hot)
        or runs class B (ss_cold) for 100 to 150 us

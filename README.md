@@ -30,37 +30,39 @@ each pin through 1 kOhm.
 ## Results
 
 Every figure below is from the schematic (transistors, rppd, rhigh and cmim with the
-kit's models, junction areas and estimated wire loads) at tt (1.2 V, 27 C), measured by
-`signoff run signoff/denharm.toml` on 2026-12-22 (`make test`). No layout exists yet, so
-no figure is extracted, and the model is not built.
+kit's models, junction areas and estimated wire loads), measured by `signoff run
+signoff/denharm.toml` in a fresh clone through `.ci/run` on 2026-12-22. No layout exists
+yet, so no figure is extracted, and the model is not built. The last column gives the
+worst value over tt, ss_cold and ff_hot, or over the fixed mismatch seeds where the row
+runs seeds.
 
-| figure | limit | tt | source | bench |
+| figure | limit | tt | worst | bench |
 |---|---|---|---|---|
-| THD H2 to H13, I pin | at most -50 dBc | -59.6 dBc | schematic | top |
-| THD H2 to H13, Q pin | at most -50 dBc | -58.5 dBc | schematic | top |
-| fundamental, I pin | 180 to 220 mV peak | 203.9 mV | schematic | top |
-| fundamental, Q pin | 180 to 220 mV peak | 204.3 mV | schematic | top |
-| I/Q phase error | within 1 degree | -0.11 degree | schematic | top |
-| HD2, I and Q pins (stretch) | at most -65 dBc | -71.5 and -64.8 dBc | schematic | top |
-| H15 and H17, I pin (reported) | none | -61.8 and -67.3 dBc | schematic | top |
-| power from vdd and vref | at most 0.72 mW | 0.406 mW | schematic | top |
-| filter -3 dB corner, I and Q, trimmed | 2.3 to 2.7 MHz | 2.465 MHz (code 7) | schematic | filter |
-| amplifier phase margin into the pin load | at least 60 degrees | 105.9 degrees | schematic | amp_loop |
-| amplifier loop gain at 2 MHz | none | 7.5 | schematic | amp_loop |
-| beta-multiplier current after a supply ramp | at least 1 uA | 5.04 uA | schematic | startup |
-| HD3 at the summer outputs, nominal | at most -50 dBc (extracted, 30 seeds) | -70.2 dBc | schematic | summer |
-| tap delay spread | none | 5 ps | schematic | summer |
-| counter bench, failed checks | 0 | 0 | RTL | counter |
-| reset test, unknown outputs | 0 | 0 | RTL | counter_reset |
+| THD H2 to H13, I pin | at most -50 dBc | -59.6 dBc | -59.0 dBc (ff_hot) | top |
+| THD H2 to H13, Q pin | at most -50 dBc | -58.5 dBc | -57.8 dBc (ff_hot) | top |
+| fundamental, I pin | 180 to 220 mV peak | 203.9 mV | 202.2 to 205.7 mV | top |
+| fundamental, Q pin | 180 to 220 mV peak | 204.3 mV | 202.8 to 206.1 mV | top |
+| I/Q phase error | within 1 degree | -0.11 degree | -0.25 degree (8 seeds) | top |
+| HD2, I and Q pins (stretch) | at most -65 dBc | -71.5 and -64.8 dBc | Q -63.0 dBc (ss_cold) | top |
+| H15 and H17, I pin (reported) | none | -61.8 and -67.3 dBc | -59.0 and -64.4 dBc | top |
+| power from vdd and vref | at most 0.72 mW at tt | 0.406 mW | 0.432 mW (8 seeds) | top |
+| filter -3 dB corner, I and Q, trimmed | 2.3 to 2.7 MHz | 2.465 MHz (code 7) | 2.457 to 2.532 MHz | filter |
+| filter corner at the typical code (reported) | none | 2.465 MHz | 2.063 to 2.977 MHz | filter |
+| amplifier phase margin into the pin load | at least 60 degrees | 105.9 degrees | 103.2 degrees (ss_cold) | amp_loop |
+| amplifier loop gain at 2 MHz | none | 7.5 | 5.8 (ss_cold) | amp_loop |
+| beta-multiplier current after a supply ramp | at least 1 uA | 5.04 uA | 3.89 uA (ss_cold) | startup |
+| HD3 at the summer outputs | at most -50 dBc (30 seeds) | | -67.8 dBc (30 seeds) | summer |
+| tap delay spread | none | | 23 to 56 ps (30 seeds) | summer |
+| counter bench, failed checks | 0 | 0 | | counter |
+| reset test, unknown outputs | 0 | 0 | | counter_reset |
 
-The top bench settles for 1 us after reset and analyses the last two periods. The NMOS
-output gate average of the amplifiers moves by 0.35 mV between those periods. One top
+The top bench settles for 1 us after reset and analyses the last two periods. The average
+of the amplifiers' NMOS output gate moves by 0.35 mV between those periods at tt. One top
 run at tt takes 5 min 14 s of CPU on one thread (`signoff sim signoff/denharm.toml top
---corner tt --samples 0`, 2026-12-22, on this machine's 8-core x86 host).
+--corner tt --samples 0` on 2026-12-22, on the 8-core x86 machine of this project). The
+whole `.ci/run` took 130 core-minutes of CPU and 17 minutes on 8 cores.
 
-The slow and fast corners, the mismatch seeds and the rows that are not met or not built
-are in `signoff/pending` and in the report that `signoff run` writes to
-`build/signoff/denharm/report.json`.
+The rows that are not met and the parts that are not built yet are in `signoff/pending`.
 
 ## Tools
 
