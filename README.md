@@ -36,25 +36,25 @@ yet, so no figure is extracted, and the model is not built. The last column give
 worst value over tt, ss_cold and ff_hot, or over the fixed mismatch seeds where the row
 runs seeds.
 
-| figure | limit | tt | worst | bench |
-|---|---|---|---|---|
-| THD H2 to H13, I pin | at most -50 dBc | -59.6 dBc | -59.0 dBc (ff_hot) | top |
-| THD H2 to H13, Q pin | at most -50 dBc | -58.5 dBc | -57.8 dBc (ff_hot) | top |
-| fundamental, I pin | 180 to 220 mV peak | 203.9 mV | 202.2 to 205.7 mV | top |
-| fundamental, Q pin | 180 to 220 mV peak | 204.3 mV | 202.8 to 206.1 mV | top |
-| I/Q phase error | within 1 degree | -0.11 degree | -0.25 degree (8 seeds) | top |
-| HD2, I and Q pins (stretch) | at most -65 dBc | -71.5 and -64.8 dBc | Q -63.0 dBc (ss_cold) | top |
-| H15 and H17, I pin (reported) | none | -61.8 and -67.3 dBc | -59.0 and -64.4 dBc | top |
-| power from vdd and vref | at most 0.72 mW at tt | 0.406 mW | 0.432 mW (8 seeds) | top |
-| filter -3 dB corner, I and Q, trimmed | 2.3 to 2.7 MHz | 2.465 MHz (code 7) | 2.457 to 2.532 MHz | filter |
-| filter corner at the typical code (reported) | none | 2.465 MHz | 2.063 to 2.977 MHz | filter |
-| amplifier phase margin into the pin load | at least 60 degrees | 105.9 degrees | 103.2 degrees (ss_cold) | amp_loop |
-| amplifier loop gain at 2 MHz | none | 7.5 | 5.8 (ss_cold) | amp_loop |
-| beta-multiplier current after a supply ramp | at least 1 uA | 5.04 uA | 3.89 uA (ss_cold) | startup |
-| HD3 at the summer outputs | at most -50 dBc (30 seeds) | | -67.8 dBc (30 seeds) | summer |
-| tap delay spread | none | | 23 to 56 ps (30 seeds) | summer |
-| counter bench, failed checks | 0 | 0 | | counter |
-| reset test, unknown outputs | 0 | 0 | | counter_reset |
+| figure | limit | tt | worst | view | bench |
+|---|---|---|---|---|---|
+| THD H2 to H13, I pin | at most -50 dBc | -59.6 dBc | -59.0 dBc (ff_hot) | schematic | top |
+| THD H2 to H13, Q pin | at most -50 dBc | -58.5 dBc | -57.8 dBc (ff_hot) | schematic | top |
+| fundamental, I pin | 180 to 220 mV peak | 203.9 mV | 202.2 to 205.7 mV | schematic | top |
+| fundamental, Q pin | 180 to 220 mV peak | 204.3 mV | 202.8 to 206.1 mV | schematic | top |
+| I/Q phase error | within 1 degree | -0.11 degree | -0.25 degree (8 seeds) | schematic | top |
+| HD2, I and Q pins (stretch) | at most -65 dBc | -71.5 and -64.8 dBc | Q -63.0 dBc (ss_cold) | schematic | top |
+| H15 and H17, I pin (reported) | none | -61.8 and -67.3 dBc | -59.0 and -64.4 dBc | schematic | top |
+| power from vdd and vref | at most 0.72 mW at tt | 0.406 mW | 0.432 mW (8 seeds) | schematic | top |
+| filter -3 dB corner, I and Q, trimmed | 2.3 to 2.7 MHz | 2.465 MHz (code 7) | 2.457 to 2.532 MHz | schematic | filter |
+| filter corner at the typical code (reported) | none | 2.465 MHz | 2.063 to 2.977 MHz | schematic | filter |
+| amplifier phase margin into the pin load | at least 60 degrees | 105.9 degrees | 103.2 degrees (ss_cold) | schematic | amp_loop |
+| amplifier loop gain at 2 MHz | none | 7.5 | 5.8 (ss_cold) | schematic | amp_loop |
+| beta-multiplier current after a supply ramp | at least 1 uA | 5.04 uA | 3.89 uA (ss_cold) | schematic | startup |
+| HD3 at the summer outputs | at most -50 dBc (30 seeds) | | -67.8 dBc (30 seeds) | schematic | summer |
+| tap delay spread | none | | 23 to 56 ps (30 seeds) | schematic | summer |
+| counter bench, failed checks | 0 | 0 | | RTL | counter |
+| reset test, unknown outputs | 0 | 0 | | RTL | counter_reset |
 
 The top bench settles for 1 us after reset and analyses the last two periods. The average
 of the amplifiers' NMOS output gate moves by 0.35 mV between those periods at tt. One top
