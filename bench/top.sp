@@ -2,8 +2,7 @@ denharm top: whole circuit on transistors with the counter and the pin loads
 .include $ROOT/netlist/denharm.sp
 .include $ROOT/trim/codes.sp
 
-* The flops stop longer steps with 'timestep too small' at clock edges, so the
-* step is held at 0.25 ns (see doc/design_notes.rst).
+* SOLVER
 .option method=gear klu reltol=1e-3 gminsteps=0
 
 * The operating point is the counter's reset state, which puts the pins away from
@@ -59,6 +58,9 @@ reset
 
 * reset released at 0.2 us, settle to 1.2 us, then analyse 2 whole periods
 save out_i out_q vdd_src vref_src vvdd#branch vvref#branch xdut.xamp_i.gn xdut.xamp_q.gn
+
+* Hold the step at 0.25 ns. With longer steps the kit's flops stop the run with
+* 'timestep too small' at a clock edge (doc/design_notes.rst).
 tran 0.25n 3.2u 0 0.25n
 
 * POWER OVER THE WINDOW
