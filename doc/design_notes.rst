@@ -88,10 +88,11 @@ Transient stops at clock edges
   Every transient that contains the kit's flip-flops stopped with 'timestep too
   small; trouble with node vdd', always 0.3 to 0.5 ns into a rising clock edge, at
   times from 0.2 us to a few us that moved with any change of step, clock phase or
-  solver. A two-flop case reproduced it within 0.3 us. It needs a flop that samples
-  a D input which another flop on the same edge is changing, and a supply fed
-  through a resistance: the same case with the second flop on the inverted clock, or
-  with the supply resistance at 0.5 mOhm, ran for 10 us. Options that did not cure
+  solver. A two-flop case (a toggle flop feeding a second flop on the same edge,
+  supply through 0.5 Ohm) reproduced it within 0.3 us. That case ran for 10 us with
+  the second flop on the inverted clock, or with the supply resistance at 0.5 mOhm,
+  and failed later with a delay cell in the D path. The whole circuit still stopped
+  with near-ideal supplies, so neither change is a cure. Options that did not cure
   it at full size were KLU, trapezoidal or backward-Euler integration, reltol 1e-4,
   vntol up to 1e-4, abstol 1e-10, itl4 100, rshunt, gmin 1e-10, a larger pivot
   threshold and 1 nF of decoupling. Holding the step at 0.25 ns let the summer bench
