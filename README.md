@@ -60,8 +60,9 @@ The top bench settles for 1 us after reset and analyses the last two periods. Th
 of the amplifiers' NMOS output gate moves by 0.35 mV between those periods at tt. One top
 run at tt takes 5 min 14 s of CPU on one thread (`signoff sim signoff/denharm.toml top
 --corner tt --samples 0` on 2026-12-22, on the 8-core x86 machine of this project). The
-whole `.ci/run` that made these figures took 109 core-minutes of CPU and 14 minutes on
-8 cores.
+whole `.ci/run` took 109 core-minutes of CPU and 14 minutes on 8 cores, and 144
+core-minutes and 19 minutes in a second clean run on the same machine with the same
+figures.
 
 The rows that are not met and the parts that are not built yet are in `signoff/pending`.
 
