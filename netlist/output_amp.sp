@@ -1,4 +1,4 @@
-.subckt output_amp in vcm ibias out fb pin vdd vss
+.subckt output_amp in vcm ibias settle out fb pin vdd vss
 
 * BIAS
 xpb ibias ibias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ 5 uA diode, unit of the tail
@@ -24,6 +24,12 @@ xpo out gp vdd vdd sg13_lv_pmos w=32u l=0.2u ng=16 ad=10.9p as=10.9p pd=64.7u ps
 xno out gn vss vss sg13_lv_nmos w=40u l=0.5u ng=16 ad=13.6p as=13.6p pd=80.7u ps=80.7u    $ 80 uA, 16 replica units, long for low DIBL
 xcab gp gn cap_cmim w=63.2u l=63.2u                                                        $ 6 pF, 18 times the NMOS gate load, so 0.95 of gp reaches gn
 xrab nrep gn vss rhigh w=0.5u l=896u                                                       $ 2.65 MOhm, 10 kHz corner with Cab
+
+* SETTLE SWITCH
+* Held on through reset and a short window after it, so that Cab reaches its running
+* voltage in about 2 us rather than through rhigh alone (16 to 32 us).
+xss gn settle nsettle vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ switch on gn, small junction on the gate node
+xrs nsettle nrep vss rhigh w=0.5u l=37u                                                    $ about 100 kOhm, 0.6 us with Cab
 
 * COMPENSATION
 xcc gp ncc cap_cmim w=23.1u l=23.1u                                                        $ 0.8 pF Miller, loop gain 7 at 2 MHz
