@@ -9,7 +9,7 @@ COUNTER_SPICE := $(BUILD)/netlist/johnson_counter.sp
 IVERILOG_DIR := $(BUILD)/iverilog
 SHOW := grep -E '^(top|row|Not)|thd_|fund_|iq_phase|power_mw|settle'
 
-.PHONY: all counter counter-bench counter-reset unit typ corners mc trim test signoff clean
+.PHONY: all counter counter-bench counter-reset summer-netlist unit typ corners mc trim crossings test signoff clean
 
 all: counter
 
@@ -33,6 +33,10 @@ counter-bench: $(IVERILOG_DIR)/counter_tb.vvp
 counter-reset: $(IVERILOG_DIR)/counter_reset_tb.vvp
 	vvp -n $<
 
+# SUMMER NETLIST
+summer-netlist:
+	$(PYTHON) scripts/summer_netlist.py
+
 # MEASUREMENT
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -49,6 +53,26 @@ mc: counter
 
 trim:
 	$(PYTHON) scripts/filter_bench.py --write
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the ranges, outside CI (make -j5 crossings).
+# Corners of one bench run in turn, since signoff sim keeps one run folder for each bench.
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_fast_passives ff_slow_passives
+CROSSING_BENCHES := summer filter amp_loop amp_dc_state startup
+
+crossings: counter
+	@mkdir -p $(BUILD)/crossings
+	cp scripts/crossings.toml $(BUILD)/crossings.toml
+	$(MAKE) $(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench).log)
+	@grep -h -E '^(==|Not)|failed' $(BUILD)/crossings/*.log
+
+$(BUILD)/crossings/%.log: FORCE
+	for corner in $(CROSSINGS); do \
+	  echo "== $* $$corner"; \
+	  $(SIGNOFF) sim $(BUILD)/crossings.toml $* --corner $$corner --samples 0 || echo "== $* $$corner failed"; \
+	done > $@ 2>&1
+
+FORCE:
 
 # SIGN-OFF
 signoff: counter

@@ -50,13 +50,16 @@ def read_wave(path):
     return data[:, 0], data[:, 1:], names[1:]
 
 
-def harmonics(time, signal, f0=F0_HZ, periods=PERIODS, highest=HIGHEST):
-    """Complex amplitudes of harmonics 0..highest over the last whole periods.
+def harmonics(time, signal, f0=F0_HZ, periods=PERIODS, highest=HIGHEST, end=None):
+    """Complex amplitudes of harmonics 0..highest over the whole periods that end at end.
 
-    Index n holds harmonic n as a peak phasor, so x(t) = sum |c| cos(2 pi n f0 t + arg c).
+    The window ends with the record unless end is given. Index n holds harmonic n as a
+    peak phasor, so x(t) = sum |c| cos(2 pi n f0 t + arg c).
     """
     period = 1.0 / f0
-    stop = time[-1]
+    stop = time[-1] if end is None else end
+    if stop > time[-1] + 1e-12 * period:
+        raise MeasureError(f"window ends at {stop:.4g} s, after the record ({time[-1]:.4g} s)")
     start = stop - periods * period
     if start < time[0] - 1e-12 * period:
         raise MeasureError(
@@ -134,7 +137,33 @@ def summer_figures(time, i_signal, q_signal, periods=PERIODS):
     return figures
 
 
-KINDS = {"top": top_figures, "summer": summer_figures}
+SETTLE_HARMONICS = range(2, 8)
+
+# Levels below this are interpolation noise, so a shift between two of them means nothing.
+SETTLE_FLOOR_DBC = -120.0
+
+
+def settle_figures(time, i_signal, q_signal, periods=PERIODS, early_end=None, late_end=None):
+    """Harmonics H2 to H7 of both pins in an early and a late window, and the largest shift."""
+    if early_end is None or late_end is None:
+        raise MeasureError("settle needs --early-end and --late-end")
+    figures = {}
+    shift = 0.0
+    for pin, signal in (("i", i_signal), ("q", q_signal)):
+        early = harmonics(time, signal, periods=periods, end=early_end)
+        late = harmonics(time, signal, periods=periods, end=late_end)
+        for n in SETTLE_HARMONICS:
+            figures[f"early_h{n}_{pin}_dbc"] = dbc(early, n)
+            figures[f"late_h{n}_{pin}_dbc"] = dbc(late, n)
+            levels = [max(dbc(window, n), SETTLE_FLOOR_DBC) for window in (early, late)]
+            shift = max(shift, abs(levels[1] - levels[0]))
+        figures[f"early_fund_{pin}_mv"] = abs(early[1]) * 1e3
+        figures[f"late_fund_{pin}_mv"] = abs(late[1]) * 1e3
+    figures["harmonic_shift_db"] = shift
+    return figures
+
+
+KINDS = {"top": top_figures, "summer": summer_figures, "settle": settle_figures}
 
 
 def main(argv=None):
@@ -142,6 +171,8 @@ def main(argv=None):
     parser.add_argument("kind", choices=sorted(KINDS))
     parser.add_argument("wave", nargs="?", help="waveform file (default $SIGNOFF_DIR/wave.txt)")
     parser.add_argument("--periods", type=int, default=PERIODS, help="whole periods analysed")
+    parser.add_argument("--early-end", type=float, help="settle: end of the early window (s)")
+    parser.add_argument("--late-end", type=float, help="settle: end of the late window (s)")
     args = parser.parse_intermixed_args(argv)
 
     wave = args.wave
@@ -154,7 +185,10 @@ def main(argv=None):
 
     try:
         time, columns, _ = read_wave(wave)
-        figures = KINDS[args.kind](time, columns[:, 0], columns[:, 1], periods=args.periods)
+        windows = {}
+        if args.kind == "settle":
+            windows = {"early_end": args.early_end, "late_end": args.late_end}
+        figures = KINDS[args.kind](time, columns[:, 0], columns[:, 1], periods=args.periods, **windows)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -117,3 +117,37 @@ def test_one_period_gives_the_same_square_harmonics():
     )
     lines = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert float(lines["h3_i_dbc"]) == pytest.approx(-9.54, abs=0.02)
+
+
+def settle(name, early_end=2.0e-6, late_end=None):
+    time, columns, _ = measure.read_wave(CASES / name)
+    return measure.settle_figures(
+        time, columns[:, 0], columns[:, 1], early_end=early_end, late_end=late_end or time[-1]
+    )
+
+
+def test_settle_windows_see_each_side_of_the_change():
+    result = settle("settling_i_worse.txt")
+    assert result["early_h2_i_dbc"] == pytest.approx(-50.0, abs=0.02)
+    assert result["late_h2_i_dbc"] == pytest.approx(-60.0, abs=0.02)
+    assert result["early_h4_q_dbc"] == pytest.approx(-70.0, abs=0.02)
+    assert result["late_h4_q_dbc"] == pytest.approx(-64.0, abs=0.02)
+    assert result["early_fund_i_mv"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_settle_shift_takes_either_pin_and_sign():
+    assert settle("settling_i_worse.txt")["harmonic_shift_db"] == pytest.approx(10.0, abs=0.03)
+    assert settle("settling_q_worse.txt")["harmonic_shift_db"] == pytest.approx(12.0, abs=0.03)
+
+
+def test_settle_window_past_the_record_fails():
+    with pytest.raises(measure.MeasureError):
+        settle("settling_i_worse.txt", late_end=5.0e-6)
+
+
+def test_settle_command_needs_both_windows():
+    run = subprocess.run(
+        [sys.executable, "-m", "denharm.measure", "settle", "--early-end", "2e-6", str(CASES / "settling_i_worse.txt")],
+        capture_output=True, text=True, cwd=CASES.parent.parent,
+    )
+    assert run.returncode != 0

@@ -26,16 +26,19 @@ def square(delay_deg):
     return f
 
 
-def tone(amplitude, lag_deg, h3_dbc=None, h2_dbc=None):
+def tone(amplitude, lag_deg, h3_dbc=None, h2_dbc=None, h4_dbc=None):
     def f(t):
         x = 2 * math.pi * F0 * t - math.radians(lag_deg)
         value = 0.4 + amplitude * math.cos(x)
-        if h3_dbc is not None:
-            value += amplitude * 10 ** (h3_dbc / 20) * math.cos(3 * x)
-        if h2_dbc is not None:
-            value += amplitude * 10 ** (h2_dbc / 20) * math.cos(2 * x)
+        for n, level in ((2, h2_dbc), (3, h3_dbc), (4, h4_dbc)):
+            if level is not None:
+                value += amplitude * 10 ** (level / 20) * math.cos(n * x)
         return value
     return f
+
+
+def switched(before, after, at):
+    return lambda t: before(t) if t < at else after(t)
 
 
 # SQUARE WAVE, 50% DUTY, Q A QUARTER PERIOD LATER
@@ -45,6 +48,17 @@ write("square.txt", [square(0.0), square(90.0)])
 write("lag_90p7_i_worse.txt", [tone(0.2, 0.0, h3_dbc=-40.0), tone(0.19, 90.7, h3_dbc=-55.0)])
 write("lag_89p3_q_worse.txt", [tone(0.2, 0.0, h2_dbc=-58.0), tone(0.21, 89.3, h3_dbc=-45.0)])
 write("swapped.txt", [tone(0.19, 90.7, h3_dbc=-55.0), tone(0.2, 0.0, h3_dbc=-40.0)])
+
+# DISTORTION THAT CHANGES AT 2.125 US, BETWEEN AN EARLY WINDOW ENDING AT 2 US AND THE LAST 2 PERIODS
+change = 2.125e-6
+write("settling_i_worse.txt", [
+    switched(tone(0.2, 0.0, h2_dbc=-50.0), tone(0.2, 0.0, h2_dbc=-60.0), change),
+    switched(tone(0.2, 90.0, h4_dbc=-70.0), tone(0.2, 90.0, h4_dbc=-64.0), change),
+])
+write("settling_q_worse.txt", [
+    switched(tone(0.2, 0.0, h2_dbc=-60.0), tone(0.2, 0.0, h2_dbc=-56.0), change),
+    switched(tone(0.2, 90.0, h3_dbc=-62.0), tone(0.2, 90.0, h3_dbc=-50.0), change),
+])
 
 # DAMAGED RECORDS
 write("truncated.txt", [tone(0.2, 0.0), tone(0.2, 90.0)], periods=1.5)
