@@ -12,7 +12,7 @@ STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg
 LIBERTY = STDCELL / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL_SPICE = STDCELL / "spice/sg13g2_stdcell.spice"
 
-PORTS = ["clk", "rst_n"] + [f"phase{k}" for k in range(16)] + ["vdd", "vss"]
+PORTS = ["clk", "rst_n"] + [f"phase{k}" for k in range(16)] + ["settle", "vdd", "vss"]
 
 # estimated wire load: a short local net plus a stub for every extra sink
 WIRE_BASE_FF = 1.5

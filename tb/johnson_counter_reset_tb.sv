@@ -5,9 +5,10 @@ module johnson_counter_reset_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'bx;
   logic [15:0] phase;
+  logic        settle;
   int          unknown = 0;
 
-  johnson_counter dut (.clk(clk), .rst_n(rst_n), .phase(phase));
+  johnson_counter dut (.clk(clk), .rst_n(rst_n), .phase(phase), .settle(settle));
 
   always #31.25 clk = ~clk;
 
@@ -18,13 +19,17 @@ module johnson_counter_reset_tb;
         $display("UNKNOWN phase[%0d] %s", k, when);
       end
     end
+    if ($isunknown(settle)) begin
+      unknown++;
+      $display("UNKNOWN settle %s", when);
+    end
   endtask
 
   task automatic check_reset_state(input string when);
     count_unknown(when);
-    if (phase !== 16'hff00) begin
+    if (phase !== 16'hff00 || settle !== 1'b1) begin
       unknown++;
-      $display("FAIL %s: state %h, expected ff00", when, phase);
+      $display("FAIL %s: state %h and settle %b, expected ff00 and 1", when, phase, settle);
     end
   endtask
 

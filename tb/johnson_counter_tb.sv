@@ -1,17 +1,19 @@
-// Self-checking testbench: every one of the 256 states joins the legal cycle.
+// Self-checking testbench: the settle window after reset, and every one of the 256 states joining the legal cycle.
 `timescale 1ns / 1ps
 module johnson_counter_tb;
 
   localparam int JOIN_LIMIT = 8;   // clocks allowed to reach the legal cycle
   localparam int FOLLOW = 32;      // clocks checked on the cycle afterwards
+  localparam int SETTLE_CLOCKS = 32;  // rising edges of the settle window after release
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;  // asserted by the first settle check
   logic [15:0] phase;
+  logic        settle;
   int          failures = 0;
   int          worst_join = 0;
 
-  johnson_counter dut (.clk(clk), .rst_n(rst_n), .phase(phase));
+  johnson_counter dut (.clk(clk), .rst_n(rst_n), .phase(phase), .settle(settle));
 
   always #31.25 clk = ~clk;
 
@@ -38,9 +40,50 @@ module johnson_counter_tb;
     end
   endtask
 
-  initial begin
-    #10 rst_n = 1'b1;
+  // Asserts rst_n mid-period for three clocks, releases it between edges, then
+  // follows settle for as many clocks again past the end of the window.
+  task automatic check_settle(input string when);
+    logic expected;
 
+    #7 rst_n = 1'b0;
+    #1;
+    if (settle !== 1'b1) begin
+      failures++;
+      $display("FAIL settle %b as reset is asserted (%s)", settle, when);
+    end
+    repeat (3) begin
+      @(negedge clk);
+      if (settle !== 1'b1) begin
+        failures++;
+        $display("FAIL settle %b during reset (%s)", settle, when);
+      end
+    end
+
+    rst_n = 1'b1;
+    for (int clocks = 1; clocks <= 2 * SETTLE_CLOCKS; clocks++) begin
+      @(negedge clk);
+      expected = clocks < SETTLE_CLOCKS;
+      if (settle !== expected) begin
+        failures++;
+        $display("FAIL settle %b after %0d clocks, expected %b (%s)", settle, clocks, expected, when);
+      end
+    end
+  endtask
+
+  // settle may only rise while reset is asserted
+  always @(posedge settle) begin
+    if (rst_n !== 1'b0) begin
+      failures++;
+      $display("FAIL settle rose at %0t with rst_n %b", $time, rst_n);
+    end
+  end
+
+  initial begin
+    // SETTLE WINDOW
+    check_settle("first reset");
+    check_settle("second reset");
+
+    // STATE SWEEP
     for (int start = 0; start < 256; start++) begin
       int joined;
       logic [7:0] expected;
@@ -78,6 +121,11 @@ module johnson_counter_tb;
           break;
         end
       end
+    end
+
+    if (settle !== 1'b0) begin
+      failures++;
+      $display("FAIL settle %b at the end of the state sweep", settle);
     end
 
     $display("worst_join_clocks = %0d", worst_join);
