@@ -2,7 +2,7 @@
 
 * PHASES
 xcounter clkb rst_n phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
-+ phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 vdd vss johnson_counter
++ phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 settle vdd vss johnson_counter
 
 xdrivers clk rst_n phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
 + phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 clkb
@@ -20,7 +20,7 @@ xladder_q sum_q ladder_q trim0 trim1 trim2 trim3 vss rc_ladder
 xbias ibias_i ibias_q vcm vdd vref vss bias_gen
 
 * out and fb share one net here; the stability bench breaks the loop between them
-xamp_i ladder_i vcm ibias_i amp_i amp_i out_i vdd vss output_amp
-xamp_q ladder_q vcm ibias_q amp_q amp_q out_q vdd vss output_amp
+xamp_i ladder_i vcm ibias_i settle amp_i amp_i out_i vdd vss output_amp
+xamp_q ladder_q vcm ibias_q settle amp_q amp_q out_q vdd vss output_amp
 
 .ends denharm
