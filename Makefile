@@ -9,7 +9,7 @@ COUNTER_SPICE := $(BUILD)/netlist/johnson_counter.sp
 IVERILOG_DIR := $(BUILD)/iverilog
 SHOW := grep -E '^(top|row|Not)|thd_|fund_|iq_phase|power_mw|settle'
 
-.PHONY: all counter counter-bench counter-reset summer-netlist unit typ corners mc trim crossings test signoff clean
+.PHONY: all counter counter-bench counter-reset summer-netlist unit typ corners mc trim crossings long-run test signoff clean
 
 all: counter
 
@@ -73,6 +73,13 @@ $(BUILD)/crossings/%.log: FORCE
 	done > $@ 2>&1
 
 FORCE:
+
+# LONG RECORD
+# The top bench at tt run on to a second window 82 us later, outside CI (about 2 hours).
+long-run: counter
+	@mkdir -p $(BUILD)
+	cp scripts/long_run.toml $(BUILD)/long_run.toml
+	$(SIGNOFF) sim $(BUILD)/long_run.toml top_long --corner tt --samples 0
 
 # SIGN-OFF
 signoff: counter

@@ -24,7 +24,7 @@ vtrim3 trim3 0 {vdd*trim_bit3}
 
 * CIRCUIT UNDER TEST
 xcounter clkb rst_n phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
-+ phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 vdd vss johnson_counter
++ phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 settle vdd vss johnson_counter
 xdrivers clk rst_n phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
 + phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 clkb
 + tap_i0 tap_i1 tap_i2 tap_i3 tap_i4 tap_i5 tap_i6 tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6

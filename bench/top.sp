@@ -1,52 +1,5 @@
 denharm top: whole circuit on transistors with the counter and the pin loads
-.include $ROOT/netlist/denharm.sp
-.include $ROOT/trim/codes.sp
-
-* SOLVER
-.option method=gear klu reltol=1e-3 gminsteps=0
-
-* The operating point is the counter's reset state, which puts the pins away from
-* vcm. The 100 nF capacitors are started at vcm through .ic on their far plates,
-* set from a first operating point, because charging them through the load takes ms.
-.param vac_i = 0
-.param vac_q = 0
-.ic v(ac_i)={vac_i} v(ac_q)={vac_q}
-
-* SUPPLIES AND REFERENCE
-vvdd vdd_src 0 {vdd}
-rvdd vdd_src vdd 0.5
-rvss vss 0 0.5
-vvref vref_src 0 {vref}
-rvref vref_src vref 1
-cvref vref 0 100n
-
-* CLOCK AND RESET
-vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
-rclk clk_src clk 50
-vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})
-
-* TRIM CODE OF THIS PROCESS CORNER
-vtrim0 trim0 0 {vdd*trim_bit0}
-vtrim1 trim1 0 {vdd*trim_bit1}
-vtrim2 trim2 0 {vdd*trim_bit2}
-vtrim3 trim3 0 {vdd*trim_bit3}
-
-xdut clk rst_n trim0 trim1 trim2 trim3 out_i out_q vdd vref vss denharm
-
-* PIN LOADS
-cpin_i out_i 0 20p
-cac_i out_i ac_i 100n
-rcable_i ac_i el_i 10k
-relectrode_i el_i body_i 1k
-rbody_i body_i 0 2k
-cbody_i body_i 0 4.7n
-
-cpin_q out_q 0 20p
-cac_q out_q ac_q 100n
-rcable_q ac_q el_q 10k
-relectrode_q el_q body_q 1k
-rbody_q body_q 0 2k
-cbody_q body_q 0 4.7n
+.include $ROOT/bench/top_circuit.sp
 
 .control
 op
