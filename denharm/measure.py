@@ -75,7 +75,7 @@ def harmonics(time, signal, f0=F0_HZ, periods=PERIODS, highest=HIGHEST, end=None
     # refer the phase to t = 0 rather than to the window start
     phase_shift = np.exp(-2j * np.pi * np.arange(highest + 1) * f0 * start)
     phase_shift[0] = 1.0
-    return amplitudes * np.conj(phase_shift)
+    return amplitudes * phase_shift
 
 
 def dbc(amplitudes, n):
@@ -157,9 +157,16 @@ def settle_figures(time, i_signal, q_signal, periods=PERIODS, early_end=None, la
             figures[f"late_h{n}_{pin}_dbc"] = dbc(late, n)
             levels = [max(dbc(window, n), SETTLE_FLOOR_DBC) for window in (early, late)]
             shift = max(shift, abs(levels[1] - levels[0]))
+            # the phasor that the harmonic gained or lost between the windows
+            figures[f"change_h{n}_{pin}_dbc"] = 20.0 * math.log10(
+                max(abs(late[n] - early[n]), 1e-30) / abs(early[1])
+            )
         figures[f"early_fund_{pin}_mv"] = abs(early[1]) * 1e3
         figures[f"late_fund_{pin}_mv"] = abs(late[1]) * 1e3
     figures["harmonic_shift_db"] = shift
+    figures["harmonic_change_dbc"] = max(
+        value for name, value in figures.items() if name.startswith("change_")
+    )
     return figures
 
 

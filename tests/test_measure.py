@@ -140,6 +140,16 @@ def test_settle_shift_takes_either_pin_and_sign():
     assert settle("settling_q_worse.txt")["harmonic_shift_db"] == pytest.approx(12.0, abs=0.03)
 
 
+def test_settle_change_is_the_difference_phasor():
+    # H2 of I falls from -50 to -60 dBc in phase, so it loses 10^-2.5 - 10^-3 of the fundamental
+    result = settle("settling_i_worse.txt")
+    lost = 20 * math.log10(10 ** -2.5 - 10 ** -3)
+    assert result["change_h2_i_dbc"] == pytest.approx(lost, abs=0.05)
+    assert result["harmonic_change_dbc"] == pytest.approx(lost, abs=0.05)
+    gained = 20 * math.log10(10 ** -2.5 - 10 ** -3.1)
+    assert settle("settling_q_worse.txt")["harmonic_change_dbc"] == pytest.approx(gained, abs=0.05)
+
+
 def test_settle_window_past_the_record_fails():
     with pytest.raises(measure.MeasureError):
         settle("settling_i_worse.txt", late_end=5.0e-6)
