@@ -1,9 +1,8 @@
 Design notes
 ============
 
-Each entry records a design or bench failure met while building the first
-transistor-level cut, its cause and the fix. Figures name the bench and corner
-that produced them.
+Each entry records a design or bench failure, its cause and the fix. Figures
+name the bench, corner and view (schematic or extracted) that produced them.
 
 Counter
 -------
@@ -16,6 +15,19 @@ Single-stage correction was too slow
   stages instead (bits 0 and 4, each with one more bit of the ring), which joins the
   cycle within 7 clocks. The Icarus bench checks all 256 start states against a
   limit of 8.
+
+Settle timer as a submodule
+  A first settle timer was a 6-bit count in a module of its own. Yosys names the
+  nets of a flattened submodule with a dot (``timer.count [5]``), which the SPICE
+  writer in ``scripts/counter_netlist.py`` passes through, so the deck broke. The
+  timer now sits in the counter module and counts the ring's returns to its reset
+  state (two flops), which gives the 32-clock window with fewer cells on the clock.
+  The writer would still break on any submodule.
+
+Reset test without a first edge
+  With the testbench's ``rst_n`` declared as 0, Icarus sees no falling edge, so the
+  timer's flops stayed unknown and ``settle`` read x at the first check. The bench
+  starts ``rst_n`` high and asserts it in mid-period.
 
 Icarus variable lifetime
   In the first counter testbench a loop-local ``int joined = -1`` was initialised
@@ -81,6 +93,18 @@ Rising taps late
   transistor predriver with a narrow pull-up replaced the kit inverter, and the tap
   skew went from 31 ps to 5 ps (summer bench, tt).
 
+Quantised weights left H5 at -61 dBc
+  The first weight set (11, 10, 8 and 4 strings of four 53 kOhm units) gave HD3 of
+  -68 dBc at the sum node but H5 and H7 of -51.6 and -52.0 dBc, and the ladder
+  takes only 9 and 14 dB more off them than off the fundamental. H5 reached
+  -60.9 dBc at the I pin and held THD at -58.5 dBc at tt. The weights now use
+  strings of eight and seven 27 kOhm units, (2, 8), (0, 9), (1, 6) and (2, 2) long
+  and short strings for w0 to w3 (ratios 1, 0.9231, 0.7051, 0.3846), and each string
+  has its own driver leg sized to its conductance. On the schematic at tt the summer
+  bench gives HD3 of -77.4 and -75.9 dBc and H5 of -71.6 and -72.0 dBc at the two
+  sums, and every odd harmonic up to H13 is at or below -71.6 dBc. The top bench
+  gives H5 of -74.1 (I) and -75.7 dBc (Q) at the pins.
+
 Benches
 -------
 
@@ -98,8 +122,9 @@ Transient stops at clock edges
   threshold and 1 nF of decoupling. Holding the step at 0.25 ns let the summer bench
   and the top bench finish at tt (top: 5 min 14 s of CPU for 3.2 us, ``signoff sim
   signoff/denharm.toml top --corner tt --samples 0``). We keep the 0.25 ns limit in
-  both benches, keep the records short (the top bench settles for 1 us after reset
-  and analyses 2 periods, the summer bench analyses 1), and list every run that
+  every bench with the flops, keep the records short (the top bench now analyses the
+  2 periods after the settle window, 2.7 to 4.7 us, in 6 min of CPU at tt, and the
+  summer bench analyses 1), and list every run that
   still stops in ``signoff/pending``. The cause lies in the simulator or the kit's
   compiled PSP model, and we have not found it. In the first full run 2 of the 30
   summer seeds still stopped, both at the reset release. With the reset moved to
@@ -113,6 +138,13 @@ Loop-gain operating point at ss_cold
   margin. signoff notes that one of its operating points came from ngspice's
   transient fallback, so the bias point of that run is not proven settled.
 
+
+Harmonic phase referred to the wrong instant
+  The measurement refers each harmonic's phase to t = 0 so that two windows can be
+  compared, but it rotated the phasor the wrong way. I/Q phase was not affected,
+  because both pins share one window. It showed when the settle comparison put the
+  same harmonic of two windows in antiphase. The rotation now has the right sign,
+  and a test compares windows that start at fractional periods.
 
 Lumped summer in the filter bench
   With a lumped 3.86 kOhm source in place of ``summer_array`` the filter corner at
