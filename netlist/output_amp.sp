@@ -26,10 +26,11 @@ xcab gp gn cap_cmim w=63.2u l=63.2u                                             
 xrab nrep gn vss rhigh w=0.5u l=896u                                                       $ 2.65 MOhm, 10 kHz corner with Cab
 
 * SETTLE SWITCH
-* Held on through reset and a short window after it, so that Cab reaches its running
-* voltage in about 2 us rather than through rhigh alone (16 to 32 us).
-xss gn settle nsettle vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ switch on gn, small junction on the gate node
-xrs nsettle nrep vss rhigh w=0.5u l=37u                                                    $ about 100 kOhm, 0.6 us with Cab
+* On through reset and for 2 us after it, so that Cab reaches its running voltage in
+* that window. The closed loop moves gp against gn, which doubles the time constant to
+* 2 R Cab: 33 us at tt through rhigh alone, 0.22 to 0.39 us with the switch on.
+xss gn settle nsettle vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 0.6 to 2.9 kOhm on, a few fF and pA on gn when off
+xrs nsettle nrep vss rppd w=0.5u l=19.2u                                                   $ 10 kOhm, since the replica node adds about 15 kOhm
 
 * COMPENSATION
 xcc gp ncc cap_cmim w=23.1u l=23.1u                                                        $ 0.8 pF Miller, loop gain 7 at 2 MHz
