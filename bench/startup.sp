@@ -3,19 +3,32 @@ startup: bias and output stages after supply ramps of 1 us and 1 ms
 * Two copies of the bias and both amplifiers, each on its own supplies. Every supply
 * and the reference start at zero, and so does every 100 nF load capacitor.
 
+* RAMPS
+.param ramp_fast = 1u
+.param ramp_slow = 1m
+.param window = 2u
+
 * FAST RAMP SUPPLIES (1 US)
-vsupply_fast supply_fast 0 pwl(0 0 1u {vdd})
+vsupply_fast supply_fast 0 pwl(0 0 {ramp_fast} {vdd})
 rsupply_fast supply_fast vdd_fast 0.5
-vreference_fast reference_fast 0 pwl(0 0 1u {vref})
+vreference_fast reference_fast 0 pwl(0 0 {ramp_fast} {vref})
 rreference_fast reference_fast vref_fast 1
 creference_fast vref_fast 0 100n
 
 * SLOW RAMP SUPPLIES (1 MS)
-vsupply_slow supply_slow 0 pwl(0 0 1m {vdd})
+vsupply_slow supply_slow 0 pwl(0 0 {ramp_slow} {vdd})
 rsupply_slow supply_slow vdd_slow 0.5
-vreference_slow reference_slow 0 pwl(0 0 1m {vref})
+vreference_slow reference_slow 0 pwl(0 0 {ramp_slow} {vref})
 rreference_slow reference_slow vref_slow 1
 creference_slow vref_slow 0 100n
+
+* SETTLE INPUTS
+* Each stands for the settle timer's output cell, which follows vdd while the supply
+* ramps and falls a 2 us window after the ramp, as after a reset release.
+vsettle_fast settle_source_fast 0 pwl(0 0 {ramp_fast} {vdd} {ramp_fast + window} {vdd} {ramp_fast + window + 1n} 0)
+rsettle_fast settle_source_fast settle_fast 2k
+vsettle_slow settle_source_slow 0 pwl(0 0 {ramp_slow} {vdd} {ramp_slow + window} {vdd} {ramp_slow + window + 1n} 0)
+rsettle_slow settle_source_slow settle_slow 2k
 
 * FAST COPY
 xbias_fast ibias_i_fast ibias_q_fast vcm_fast vdd_fast vref_fast 0 bias_gen
@@ -30,8 +43,8 @@ rladder_q_fast half_fast ladder_q_fast 24k
 
 vamp_i_fast vdd_fast amp_vdd_i_fast 0
 vamp_q_fast vdd_fast amp_vdd_q_fast 0
-xamp_i_fast ladder_i_fast vcm_fast amp_bias_i_fast out_i_fast out_i_fast pin_i_fast amp_vdd_i_fast 0 output_amp
-xamp_q_fast ladder_q_fast vcm_fast amp_bias_q_fast out_q_fast out_q_fast pin_q_fast amp_vdd_q_fast 0 output_amp
+xamp_i_fast ladder_i_fast vcm_fast amp_bias_i_fast settle_fast out_i_fast out_i_fast pin_i_fast amp_vdd_i_fast 0 output_amp
+xamp_q_fast ladder_q_fast vcm_fast amp_bias_q_fast settle_fast out_q_fast out_q_fast pin_q_fast amp_vdd_q_fast 0 output_amp
 
 vpin_i_fast pin_i_fast load_i_fast 0
 cpin_i_fast load_i_fast 0 20p
@@ -61,8 +74,8 @@ rladder_q_slow half_slow ladder_q_slow 24k
 
 vamp_i_slow vdd_slow amp_vdd_i_slow 0
 vamp_q_slow vdd_slow amp_vdd_q_slow 0
-xamp_i_slow ladder_i_slow vcm_slow amp_bias_i_slow out_i_slow out_i_slow pin_i_slow amp_vdd_i_slow 0 output_amp
-xamp_q_slow ladder_q_slow vcm_slow amp_bias_q_slow out_q_slow out_q_slow pin_q_slow amp_vdd_q_slow 0 output_amp
+xamp_i_slow ladder_i_slow vcm_slow amp_bias_i_slow settle_slow out_i_slow out_i_slow pin_i_slow amp_vdd_i_slow 0 output_amp
+xamp_q_slow ladder_q_slow vcm_slow amp_bias_q_slow settle_slow out_q_slow out_q_slow pin_q_slow amp_vdd_q_slow 0 output_amp
 
 vpin_i_slow pin_i_slow load_i_slow 0
 cpin_i_slow load_i_slow 0 20p
@@ -84,45 +97,52 @@ ctissue_q_slow tissue_q_slow 0 4.7n
 save vbias_i_fast#branch vbias_q_fast#branch vbias_i_slow#branch vbias_q_slow#branch
 + vamp_i_fast#branch vamp_q_fast#branch vamp_i_slow#branch vamp_q_slow#branch
 + vpin_i_fast#branch vpin_q_fast#branch vpin_i_slow#branch vpin_q_slow#branch
-tran 0.1u 1.4m 0 2u uic
+
+* Steps of at most 0.5 us bound the error of a settling time, and 0.3 ms after the
+* slow ramp every current is within 0.2% of its value at 4 ms (ss_cold)
+tran 0.1u 1.3m 0 0.5u uic
 
 * FINAL VALUES
-meas tran ibias_i_fast_end avg i(vbias_i_fast) from=1.38m to=1.4m
-meas tran ibias_q_fast_end avg i(vbias_q_fast) from=1.38m to=1.4m
-meas tran ibias_i_slow_end avg i(vbias_i_slow) from=1.38m to=1.4m
-meas tran ibias_q_slow_end avg i(vbias_q_slow) from=1.38m to=1.4m
+meas tran ibias_i_fast_end avg i(vbias_i_fast) from=1.28m to=1.3m
+meas tran ibias_q_fast_end avg i(vbias_q_fast) from=1.28m to=1.3m
+meas tran ibias_i_slow_end avg i(vbias_i_slow) from=1.28m to=1.3m
+meas tran ibias_q_slow_end avg i(vbias_q_slow) from=1.28m to=1.3m
 let iref_ua = 1e6*min(min(ibias_i_fast_end, ibias_q_fast_end), min(ibias_i_slow_end, ibias_q_slow_end))
 print iref_ua
 
-* The 100 nF load still charges through 13 kOhm (1.3 ms) at the end of the run, so the
-* current delivered to the pin is taken off each amplifier's supply current.
+* The 100 nF loads still charge through 13 kOhm (1.3 ms) at the end of the run, so the
+* current delivered to each pin is taken off its amplifier's supply current.
 let quiescent_i_fast = i(vamp_i_fast) - i(vpin_i_fast)
 let quiescent_q_fast = i(vamp_q_fast) - i(vpin_q_fast)
 let quiescent_i_slow = i(vamp_i_slow) - i(vpin_i_slow)
 let quiescent_q_slow = i(vamp_q_slow) - i(vpin_q_slow)
-meas tran iamp_i_fast_end avg quiescent_i_fast from=1.38m to=1.4m
-meas tran iamp_q_fast_end avg quiescent_q_fast from=1.38m to=1.4m
-meas tran iamp_i_slow_end avg quiescent_i_slow from=1.38m to=1.4m
-meas tran iamp_q_slow_end avg quiescent_q_slow from=1.38m to=1.4m
+meas tran iamp_i_fast_end avg quiescent_i_fast from=1.28m to=1.3m
+meas tran iamp_q_fast_end avg quiescent_q_fast from=1.28m to=1.3m
+meas tran iamp_i_slow_end avg quiescent_i_slow from=1.28m to=1.3m
+meas tran iamp_q_slow_end avg quiescent_q_slow from=1.28m to=1.3m
 let iamp_1us_ua = 1e6*max(iamp_i_fast_end, iamp_q_fast_end)
 let iamp_1ms_ua = 1e6*max(iamp_i_slow_end, iamp_q_slow_end)
 print iamp_1us_ua iamp_1ms_ua
 
-* SETTLING
-* Last time outside 10% of the final value, counted from the start of the ramps.
+* SETTLING FROM THE END OF EACH RAMP
+* Last time outside 10% of the final value, or zero where that was before the ramp's end
 let outside_i_fast = abs(quiescent_i_fast - iamp_i_fast_end) gt 0.1*iamp_i_fast_end
 let outside_q_fast = abs(quiescent_q_fast - iamp_q_fast_end) gt 0.1*iamp_q_fast_end
 let outside_i_slow = abs(quiescent_i_slow - iamp_i_slow_end) gt 0.1*iamp_i_slow_end
 let outside_q_slow = abs(quiescent_q_slow - iamp_q_slow_end) gt 0.1*iamp_q_slow_end
-let amp_settle_1us_us = 1e6*max(vecmax(time*outside_i_fast), vecmax(time*outside_q_fast))
-let amp_settle_1ms_us = 1e6*max(vecmax(time*outside_i_slow), vecmax(time*outside_q_slow))
+let last_fast = max(vecmax(time*outside_i_fast), vecmax(time*outside_q_fast))
+let last_slow = max(vecmax(time*outside_i_slow), vecmax(time*outside_q_slow))
+let amp_settle_1us_us = 1e6*max(last_fast - 1u, 0)
+let amp_settle_1ms_us = 1e6*max(last_slow - 1m, 0)
 print amp_settle_1us_us amp_settle_1ms_us
 
-* Peak current after each ramp, for the shoot-through
-meas tran ipeak_i_fast max quiescent_i_fast from=2u to=1.4m
-meas tran ipeak_i_slow max quiescent_i_slow from=1m to=1.4m
-let ipeak_1us_ua = 1e6*ipeak_i_fast
-let ipeak_1ms_ua = 1e6*ipeak_i_slow
+* PEAK CURRENT AFTER EACH RAMP
+meas tran ipeak_i_fast max quiescent_i_fast from=1u to=1.3m
+meas tran ipeak_q_fast max quiescent_q_fast from=1u to=1.3m
+meas tran ipeak_i_slow max quiescent_i_slow from=1m to=1.3m
+meas tran ipeak_q_slow max quiescent_q_slow from=1m to=1.3m
+let ipeak_1us_ua = 1e6*max(ipeak_i_fast, ipeak_q_fast)
+let ipeak_1ms_ua = 1e6*max(ipeak_i_slow, ipeak_q_slow)
 print ipeak_1us_ua ipeak_1ms_ua
 .endc
 
