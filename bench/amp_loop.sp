@@ -24,11 +24,16 @@ vtrim1 trim1 vss {vdd*trim_bit1}
 vtrim2 trim2 vss {vdd*trim_bit2}
 vtrim3 trim3 vss {vdd*trim_bit3}
 
+* SETTLE SWITCHES OFF
+vsettle settle vss 0
+rsettle_i settle settle_i 2k
+rsettle_q settle settle_q 2k
+
 * AMPLIFIERS WITH THE LOOPS BROKEN AT OUT
-xamp_i ladder_i vcm ibias_i amp_i fb_i pin_i vdd vss output_amp
+xamp_i ladder_i vcm ibias_i settle_i amp_i fb_i pin_i vdd vss output_amp
 vinject_i amp_i fb_i dc 0 ac 0
 iinject_i 0 amp_i dc 0 ac 0
-xamp_q ladder_q vcm ibias_q amp_q fb_q pin_q vdd vss output_amp
+xamp_q ladder_q vcm ibias_q settle_q amp_q fb_q pin_q vdd vss output_amp
 vinject_q amp_q fb_q dc 0 ac 0
 iinject_q 0 amp_q dc 0 ac 0
 
@@ -46,14 +51,23 @@ relectrode_q load2_q load3_q 1k
 rtissue_q load3_q 0 2k
 ctissue_q load3_q 0 4.7n
 
-* Operating point hints, because without them the two amplifiers once settled apart at ss_cold and 1.32 V
-.nodeset v(xamp_i.gp)=0.7 v(xamp_i.gn)=0.34 v(xamp_i.tail)=0.8 v(xamp_i.inn)=0.4 v(amp_i)=0.4
-.nodeset v(xamp_q.gp)=0.7 v(xamp_q.gn)=0.34 v(xamp_q.tail)=0.8 v(xamp_q.inn)=0.4 v(amp_q)=0.4
-
+* SOLVER
+* Gmin stepping takes minutes at ss_cold, so the operating point goes straight to source
+* stepping. From a cold start that passes the beta multiplier through its zero-current
+* state and fails at ss_cold and 1.32 V, and the transient fallback then returns a false
+* point with pbias above vdd. The nodesets start the bias core at its running voltages.
 .option gminsteps=0
+.nodeset v(xbias.nbias)=0.32 v(xbias.pbias)={vdd - 0.5} v(xbias.vcasc)=0.6
 
 .control
-save amp_i amp_q vinject_i#branch vinject_q#branch
+save amp_i amp_q vcm vinject_i#branch vinject_q#branch
+
+* DC OFFSET FROM VCM
+op
+let dc_offset_i_mv = 1e3*(v(amp_i) - v(vcm))
+let dc_offset_q_mv = 1e3*(v(amp_q) - v(vcm))
+let dc_offset_mv = max(abs(dc_offset_i_mv), abs(dc_offset_q_mv))
+print dc_offset_i_mv dc_offset_q_mv dc_offset_mv
 
 * Two runs per amplifier, voltage then current injection, the other loop closed
 foreach channel i q

@@ -99,8 +99,8 @@ xladder_q sum_q ladder_q trim0 trim1 trim2 trim3 0 rc_ladder
 
 * AMPLIFIERS
 xbias ibias_i ibias_q vcm vdd vref 0 bias_gen
-xamp_i ladder_i vcm ibias_i out_i out_i pin_i vdd 0 output_amp
-xamp_q ladder_q vcm ibias_q out_q out_q pin_q vdd 0 output_amp
+xamp_i ladder_i vcm ibias_i 0 out_i out_i pin_i vdd 0 output_amp
+xamp_q ladder_q vcm ibias_q 0 out_q out_q pin_q vdd 0 output_amp
 
 * PIN LOADS
 cpin_i pin_i 0 20p
