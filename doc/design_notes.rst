@@ -51,6 +51,32 @@ Mirror error without cascodes
 Output amplifier and ladder
 ---------------------------
 
+Settle path of 100 kOhm too slow
+  The first settle switch put 100 kOhm of rhigh across the 2.65 MOhm rhigh and still
+  took 61 us to settle at tt. With the loop closed, gp moves against gn, so Cab
+  settles with 2 R Cab rather than R Cab, and the replica node adds about 15 kOhm.
+  The coupling network's own time constant is therefore about 33 us at tt (not 16 us)
+  and up to 62 us at ss_cold and 1.32 V. The switch is now a 2u/0.13u NMOS in series
+  with 10 kOhm of rppd, which settles with 0.22 to 0.39 us over the corners, and the
+  output current settles within 0.92 us of a 1 us ramp at tt (1.63 us at ss_cold).
+  Off, it leaves HD2 and HD3 of one amplifier unchanged and leaks 1.4 pA at ff_hot.
+
+False operating point at ss_cold and 1.32 V
+  Without nodesets, source stepping failed from a cold start there, and ngspice's
+  transient fallback returned a point with pbias at 1.85 V, above the supply, where
+  amplifier I read 120.6 degrees of phase margin against 105.7 for Q. It is not a
+  second state of the circuit: started from that point the circuit returns to the
+  normal one within 300 us, and the rail-start deck shows one state at every corner
+  and crossing. Source stepping passes through the beta multiplier's zero-current
+  state, so the loop bench sets nodesets on the bias core (nbias, pbias, vcasc) in
+  place of the earlier amplifier nodesets. Re-enabling gmin stepping ran for over
+  20 minutes at ss_cold, and rshunt would add a conductance at every node.
+
+Cab charged the wrong way
+  At ss_cold, a start with both output gates at vdd held the output near 0.13 V for
+  about 20 us with both output devices on, until rhigh relaxed Cab. It recovers, and
+  the settle switch clears it at power-up.
+
 Loop gain too low
   The first cut (Cc 2 pF, a 10 um input pair) had a loop gain of 2.3 at 2 MHz. The
   pair was widened to 20u/0.5u and Cc reduced.

@@ -1,10 +1,13 @@
 Design review
 =============
 
-The architecture was reviewed once before design work, by hand calculation. The table
-keeps each finding with its failing case, its severity, the fix, and the bench
-that now covers it. Figures are schematic figures from the ``signoff run`` of 2026-12-22
-that the README names, at tt unless seeds are named.
+The architecture was reviewed before design work, by hand calculation (findings 1 to
+10), and again after the first transistor-level circuit, from its netlists, its
+clean-clone ``signoff run`` and one longer top run (findings 11 to 15). The table keeps
+each finding with its failing case, its severity, the fix, and the bench that now
+covers it. Figures of findings 1 to 10 are schematic figures of the first circuit at
+tt, from the ``signoff run`` of 2026-12-22 before the weight set changed. Figures of
+findings 11 to 15 name their own run.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +30,8 @@ that the README names, at tt unless seeds are named.
      - One string of four units for w0 matches to 1.06%, worst of 30 seeds near
        -52.7 dBc of HD3
      - serious
-     - every weight is 11, 10, 8 or 4 identical strings of four units
+     - every weight is 11, 10, 8 or 4 identical strings of four units (replaced by
+       the two-length set of finding 11, about 0.2% per weight as before)
      - summer, 30 seeds at tt
      - worst of 30 seeds -67.8 dBc
    * - 3
@@ -89,3 +93,45 @@ that the README names, at tt unless seeds are named.
        a first operating point, and prints the drift of the NMOS gate average
      - top (settle_gate_drift_mv)
      - 0.35 mV
+   * - 11
+     - The first set's quantisation leaves H5 and H7 at -51.6 and -52.0 dBc at the
+       sum node, H5 -60.9 dBc at the I pin, THD -58.5 dBc at tt
+     - serious
+     - strings of eight and seven 27 kOhm units, (2, 8), (0, 9), (1, 6), (2, 2) for
+       w0 to w3, each string with its own driver leg
+     - summer (sum_h5 to sum_h13 of both sums), top (h5, THD)
+     - summer at tt: H3 to H13 of both sums at or below -71.6 dBc; top at tt: H5
+       -74.1 and -75.7 dBc (schematic, ``signoff sim`` of 2026-12-22)
+   * - 12
+     - The top window at 1.2 to 3.2 us is not settled: HD2 of Q moved from -64.8 to
+       -67.4 dBc against a window at 14.2 to 16.2 us
+     - serious
+     - settle switch and timer (finding 13), window moved to 2.7 to 4.7 us, one long
+       run with a second window 82 us later
+     - top (settle_gate_drift_mv), the long run in the design notes
+     - see the long run in the design notes
+   * - 13
+     - After a 1 us ramp the output stage shoots through to 574 uA and its current
+       settles in 70 to 116 us
+     - moderate
+     - 2u/0.13u NMOS and 10 kOhm rppd across rhigh while settle is high (reset and
+       32 clocks after it)
+     - startup (amp_settle_1us_us, amp_settle_1ms_us, ipeak_1us_ua)
+     - settles in 0.92 us after the 1 us ramp, peak 328 uA (schematic, tt)
+   * - 14
+     - amp_loop's operating point came from ngspice's transient fallback at ss_cold,
+       and its nodesets hinted at a second DC state
+     - moderate
+     - no second state exists: both amplifiers return to vcm from either rail at
+       every corner and crossing; the false point came from source stepping through
+       the beta multiplier's zero-current state, so the bench sets bias-core nodesets
+     - amp_dc_state (rows amp_one_dc_state, amp_rail_start_offset), amp_loop
+       (dc_offset_mv)
+     - spread 0.0015 mV, offset 0.41 mV, no fallback (schematic, tt)
+   * - 15
+     - The output quiescent current follows the constant-gm bias, 0.65 mW at
+       ff_hot against 0.38 mW at tt
+     - minor
+     - none, because the power row binds at tt; power is reported at every corner
+     - top (power_mw at every corner)
+     - 0.384, 0.257 and 0.648 mW at tt, ss_cold and ff_hot (schematic)
