@@ -63,3 +63,26 @@ test: unit counter-bench counter-reset signoff
 
 clean:
 	rm -rf $(BUILD) spec
+
+# LAYOUT
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+SUMMER_GDS := $(BUILD)/gds/summer_array.gds
+
+.PHONY: gds layout pex picture
+
+gds: $(SUMMER_GDS)
+
+$(SUMMER_GDS): scripts/summer_layout.py
+	klayout -zz -rd gds=$@ -r scripts/summer_layout.py
+
+layout: $(SUMMER_GDS)
+	$(SIGNOFF) run signoff/summer_array.toml --only drc,lvs
+
+pex: counter $(SUMMER_GDS)
+	$(SIGNOFF) sim $(CONFIG) summer --corner tt --samples 0
+
+picture: $(SUMMER_GDS)
+	klayout -zz -rd gds=$(SUMMER_GDS) -rd png=doc/summer_array.png -r scripts/summer_layout.py
+
+signoff: gds
