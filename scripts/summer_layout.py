@@ -4,9 +4,6 @@ from fractions import Fraction
 
 import klayout.db as db
 
-# Run by klayout -zz with KLAYOUT_PATH pointing at the PDK's klayout folder:
-#   klayout -zz -rd gds=build/gds/summer_array.gds [-rd png=doc/summer_array.png] -r scripts/summer_layout.py
-
 # WEIGHTS
 LONG = 8   # units in a long string
 SHORT = 7  # units in a short string
@@ -16,11 +13,12 @@ TAP_WEIGHTS = [3, 2, 1, 0, 1, 2, 3]                      # tap 0 to 6 of each ou
 # FLOOR PLAN
 # Five rows of strings, listed from top to bottom. The middle row holds every long string,
 # eight units apart on either side of a gap of eight dummy units. The other rows hold 21
-# short strings each, seven units apart. I and Q strings alternate along every row but for
-# a slip of two strings near the centre of each outer row, without which no assignment puts
-# every centroid on the centre. The rows are point symmetric, with tap k of an output
-# opposite tap 6 - k, and each tap's conductance-weighted centroid lies exactly at the array
-# centre in x and y (check_centroids), so linear gradients cancel for every weight.
+# short strings each, seven units apart. I and Q strings alternate along every row, except
+# that near the centre of each outer row two strings trade places. With strict alternation
+# in these rows no assignment puts every centroid exactly on the centre. The rows are point
+# symmetric, with tap k of an output opposite tap 6 - k, and each tap's conductance-weighted
+# centroid lies at the array centre in x and y (check_centroids), so linear gradients
+# cancel for every weight.
 ROWS = [
     "i3 q4 i1 q5 i2 q2 i5 q3 q1 i2 q4 i4 i3 q4 i2 q1 i4 q2 i1 q5 i5",
     "q3 i4 q2 i3 q1 i4 q5 i3 q2 i2 q3 i5 q6 i4 q0 i1 q3 i6 q4 i0 q2",
@@ -42,8 +40,8 @@ TRACK_WIDTH = 250
 TRACK_PITCH = 500
 TRACK_MARGIN = 1000  # from a unit end to the nearest track
 GROUP_GAP = 1000     # between the two track groups of a channel
-BUS_WIDTH = 600
-BUS_PITCH = 1200
+BUS_WIDTH = 400
+BUS_PITCH = 2000
 RING_GAP = 1000
 RING_WIDTH = 600
 VIA = 190
@@ -270,7 +268,10 @@ def main():
     # Grounded shields run between the two sums and between the sums and the taps, because
     # a tap's square wave coupled straight into a sum node is not weighted and adds odd
     # harmonics.
+    # A tap or sum track runs from its bus only as far as its last stub, which keeps the
+    # I and Q tracks of a channel mostly apart.
     tracks = {}  # (y0 of the row served, end, track name): y of the track
+    reach = {}   # the same key: x of the stubs on the track
     for slot, y0, end, net in ends:
         name = "vss_dummies" if net == "vss" else net
         y = track_y(y0, end, name)
@@ -278,9 +279,10 @@ def main():
             if order.startswith("vss_shield"):
                 tracks[(y0, end, order)] = track_y(y0, end, order)
         tracks[(y0, end, name)] = y
+        x = unit_x(slot) + 250
+        reach.setdefault((y0, end, name), []).append(x)
 
         # stub from the pad to the track
-        x = unit_x(slot) + 250
         pad_box = pad(slot, y0, end)
         pad_y = (pad_box[1] + pad_box[3]) // 2
         drawing.via("via1", x, pad_y)
@@ -296,9 +298,8 @@ def main():
         edge = ring[0] if side < 0 else ring[2]
         for position, net in enumerate(nets):
             bus_x[net] = edge + side * (1500 + position * BUS_PITCH)
-    array_left = left_edge - 200
-    array_right = right_edge + 200
-    for (y0, end, name), y in tracks.items():
+    for key, y in tracks.items():
+        y0, end, name = key
         if name.startswith("vss"):
             left, right = bus_x["vss_left"] - 300, bus_x["vss_right"] + 300
             for x in (ring_left, ring_right):
@@ -308,10 +309,10 @@ def main():
             for x in (bus_x["vss_left"], bus_x["vss_right"]):
                 drawing.via("via3", x, y)
         elif name in I_NETS:
-            left, right = bus_x[name] - 300, array_right
+            left, right = bus_x[name] - 300, max(reach[key]) + 300
             drawing.via("via3", bus_x[name], y)
         else:
-            left, right = array_left, bus_x[name] + 300
+            left, right = min(reach[key]) - 300, bus_x[name] + 300
             drawing.via("via3", bus_x[name], y)
         drawing.box("metal3", left, y - TRACK_WIDTH // 2, right, y + TRACK_WIDTH // 2)
     for net, x in bus_x.items():
