@@ -131,6 +131,31 @@ Quantised weights left H5 at -61 dBc
   sums, and every odd harmonic up to H13 is at or below -71.6 dBc. The top bench
   gives H5 of -74.1 (I) and -75.7 dBc (Q) at the pins.
 
+Summer layout
+-------------
+
+Sums coupled to each other and to the taps
+  The first drawn array had 121 fF between sum_i and sum_q and 24 to 30 fF from each
+  sum to the taps, through neighbouring tracks and buses. Grounded shields between the
+  two sums and between sums and taps brought every such coupling to 3.4 fF or less.
+
+Tap wiring skewed the taps
+  Each tap track carried 140 to 300 fF, which gave 47 ps of tap skew on the extracted
+  array against 2.7 ps on the schematic. Tracks now end at their last stub and the
+  buses sit on a 2 um pitch, which gives 95 to 166 fF and 28 ps (summer bench, tt,
+  extracted). The w3 taps are still 15 to 25 ps late. Matching them is left to the
+  drivers.
+
+Layout checks that could not fail
+  KLayout exits with status 0 on a ``SystemExit`` that carries a message, so the
+  script's own checks of the weight table and the centroids passed whatever they
+  found. The script now prints to stderr and exits with status 1.
+
+Exact centroids against strict I/Q alternation
+  With every tap's conductance-weighted centroid at the array centre, the parity of
+  the positions in a row makes strict alternation of I and Q strings impossible. Each
+  outer row therefore swaps two strings near its centre.
+
 Benches
 -------
 
@@ -171,6 +196,11 @@ Harmonic phase referred to the wrong instant
   because both pins share one window. It showed when the settle comparison put the
   same harmonic of two windows in antiphase. The rotation now has the right sign,
   and a test compares windows that start at fractional periods.
+
+Extracted array stalled the sparse solver
+  The HD3 deck of the drawn array never finished on the extracted netlist, because
+  ngspice's default sparse solver filled in (2 s per factorisation). ``.option klu``
+  brought a 2 ns test from 178 s to 1.2 s, and the deck now runs in about a minute.
 
 Lumped summer in the filter bench
   With a lumped 3.86 kOhm source in place of ``summer_array`` the filter corner at
