@@ -2,6 +2,9 @@ amp_dc_state: end points of both output amplifiers started from each rail
 
 .include $ROOT/trim/codes.sp
 
+* The extracted summer array fills in under the default sparse solver, so use KLU
+.option klu
+
 * SUPPLIES
 vsupply vdd_s 0 {vdd}
 rsupply vdd_s vdd 0.5

@@ -56,7 +56,8 @@ ctissue_q load3_q 0 4.7n
 * stepping. From a cold start that passes the beta multiplier through its zero-current
 * state and fails at ss_cold and 1.32 V, and the transient fallback then returns a false
 * point with pbias above vdd. The nodesets start the bias core at its running voltages.
-.option gminsteps=0
+* KLU, because the extracted summer array fills in under the default sparse solver
+.option klu gminsteps=0
 .nodeset v(xbias.nbias)=0.32 v(xbias.pbias)={vdd - 0.5} v(xbias.vcasc)=0.6
 
 .control

@@ -14,7 +14,8 @@ creference vref 0 100n
 vclock clk_ext 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 rclock clk_ext clk 50
 vhalf half 0 {vdd/2}  $ clock threshold for the delay measurement
-vreset rst_n 0 pwl(0 0 100n 0 101n {vdd})
+vreset reset_source 0 pwl(0 0 100n 0 101n {vdd})
+rreset reset_source rst_n 1k  $ reset pad driver
 
 * TRIM CODE
 vtrim0 trim0 0 {vdd*trim_bit0}

@@ -78,6 +78,9 @@ def bench_deck(header, netlist, codes, temp, vdd, vref):
 .include {header}
 .include {netlist}
 
+* The extracted summer array fills in under the default sparse solver
+.option klu
+
 * Every bench node rests near vref/2. Without these the operating point falls back to
 * source stepping through the summer strings, which takes a minute per code.
 .nodeset v(taps)={vref/2} v(sum_i)={vref/2} v(sum_q)={vref/2} v(ladder_i)={vref/2} v(ladder_q)={vref/2}

@@ -19,50 +19,54 @@ each pin through 1 kOhm.
 
 | cell | file | content |
 |---|---|---|
-| johnson_counter | `rtl/johnson_counter.sv`, written to SPICE by `make counter` | 8 flops, majority correction on stages 0 and 4 |
-| square_drivers | `netlist/square_drivers.sp` | clock buffer, 14 retiming flops, identical predrivers, drivers switching 0 to vref |
-| summer_array | `netlist/summer_array.sp` | 11, 10, 8 and 4 strings of four 53 kOhm rppd units for each output |
+| johnson_counter | `rtl/johnson_counter.sv`, written to SPICE by `make counter` | 8 flops, majority correction on stages 0 and 4, settle timer (2 flops) |
+| square_drivers | `netlist/square_drivers.sp` | clock buffer, 14 retiming flops, identical predrivers, one leg for each string, dummy width up to the w0 load |
+| summer_array | `netlist/summer_array.sp` (written by `scripts/summer_netlist.py`), drawn by `scripts/summer_layout.py` | eight- and seven-unit strings of 27 kOhm rppd units, (2, 8), (0, 9), (1, 6), (2, 2) for w0 to w3, 716 units, common centroid with I and Q interleaved |
 | rc_ladder | `netlist/rc_ladder.sp` | C1 on the sum node, R2, C2, R3, C3, 4-bit cmim banks |
-| output_amp | `netlist/output_amp.sp` | folded-cascode PMOS input, class-AB output, Rin = Rf = 50 kOhm, 1 kOhm to the pin |
+| output_amp | `netlist/output_amp.sp` | folded-cascode PMOS input, class-AB output, settle switch across rhigh, Rin = Rf = 50 kOhm, 1 kOhm to the pin |
 | bias_gen | `netlist/bias_gen.sp` | weak-inversion beta multiplier with start-up, vcm divider |
 | denharm | `netlist/denharm.sp` | top level |
 
+The counter's `settle` output is high while `rst_n` is low and for 32 clocks after its
+release. While it is high, each amplifier's switch puts 10 kOhm across the rhigh that
+biases the NMOS output gate, so the coupling capacitor reaches its operating voltage in
+about 1 us instead of 33 us.
+
 ## Results
 
-Every figure below is from the schematic (transistors, rppd, rhigh and cmim with the
-kit's models, junction areas and estimated wire loads), measured by `signoff run
-signoff/denharm.toml` in a fresh clone through `.ci/run` on 2026-12-22. No layout exists
-yet, so no figure is extracted, and the model is not built. The last column gives the
-worst value over tt, ss_cold and ff_hot, or over the fixed mismatch seeds where the row
-runs seeds.
+The summer array is drawn, and `signoff run signoff/summer_array.toml` signs it off
+(SIGNOFF PASS: DRC, LVS, extraction, HD3 of the extracted array at three corners and its
+planted fault). The models configuration simulates the extracted array in every bench
+that holds it. Each figure below names its view (schematic, or extracted for the summer
+array with everything else schematic) and its run. Runs named "sim" are `signoff sim
+signoff/denharm.toml BENCH --corner C --samples 0` on 2026-12-22, and "long run" is
+`make long-run` on the same day (schematic).
 
-| figure | limit | tt | worst | view | bench |
+| figure | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
-| THD H2 to H13, I pin | at most -50 dBc | -59.6 dBc | -59.0 dBc (ff_hot) | schematic | top |
-| THD H2 to H13, Q pin | at most -50 dBc | -58.5 dBc | -57.8 dBc (ff_hot) | schematic | top |
-| fundamental, I pin | 180 to 220 mV peak | 203.9 mV | 202.2 to 205.7 mV | schematic | top |
-| fundamental, Q pin | 180 to 220 mV peak | 204.3 mV | 202.8 to 206.1 mV | schematic | top |
-| I/Q phase error | within 1 degree | -0.11 degree | -0.25 degree (8 seeds) | schematic | top |
-| HD2, I and Q pins (stretch) | at most -65 dBc | -71.5 and -64.8 dBc | Q -63.0 dBc (ss_cold) | schematic | top |
-| H15 and H17, I pin (reported) | none | -61.8 and -67.3 dBc | -59.0 and -64.4 dBc | schematic | top |
-| power from vdd and vref | at most 0.72 mW at tt | 0.406 mW | 0.432 mW (8 seeds) | schematic | top |
-| filter -3 dB corner, I and Q, trimmed | 2.3 to 2.7 MHz | 2.465 MHz (code 7) | 2.457 to 2.532 MHz | schematic | filter |
-| filter corner at the typical code (reported) | none | 2.465 MHz | 2.063 to 2.977 MHz | schematic | filter |
-| amplifier phase margin into the pin load | at least 60 degrees | 105.9 degrees | 103.2 degrees (ss_cold) | schematic | amp_loop |
-| amplifier loop gain at 2 MHz | none | 7.5 | 5.8 (ss_cold) | schematic | amp_loop |
-| beta-multiplier current after a supply ramp | at least 1 uA | 5.04 uA | 3.89 uA (ss_cold) | schematic | startup |
-| HD3 at the summer outputs | at most -50 dBc (30 seeds) | | -67.8 dBc (30 seeds) | schematic | summer |
-| tap delay spread | none | | 23 to 56 ps (30 seeds) | schematic | summer |
-| counter bench, failed checks | 0 | 0 | | RTL | counter |
-| reset test, unknown outputs | 0 | 0 | | RTL | counter_reset |
+| THD H2 to H13, I pin | at most -50 dBc | -66.9 dBc | -65.9 dBc | -68.1 dBc | schematic, tt from the long run's first window, others sim |
+| THD H2 to H13, Q pin | at most -50 dBc | -63.3 dBc | -61.4 dBc | -63.4 dBc | as above |
+| fundamental, I and Q pins | 180 to 220 mV | 203.9, 204.2 mV | 201.4, 201.8 mV | 205.8, 205.9 mV | as above |
+| I/Q phase error | within 1 degree | -0.07 degree (100 kOhm switch) | -0.03 degree | -0.04 degree | schematic, sim |
+| HD2 at the pins (stretch, tt) | at most -65 dBc | -70.5, -64.6 dBc | -68.6, -62.2 dBc | -73.1, -65.1 dBc | as THD |
+| power from vdd and vref | at most 0.72 mW at tt | 0.384 mW (100 kOhm switch) | 0.257 mW | 0.648 mW | schematic, sim |
+| HD3 at the sums, 30 seeds at tt | at most -50 dBc | -69.6 dBc worst (I, seed 2) | | | extracted, `signoff sim ... summer --samples 30` |
+| odd harmonics H3 to H13 at the sums | none | -71.4 dBc worst (H5, I) | | | extracted, sim |
+| HD3 of the drawn array alone | at most -50 dBc | -76.3 dBc | -75.8 dBc | -76.7 dBc | extracted, `signoff run signoff/summer_array.toml` |
+| filter corner, trimmed | 2.3 to 2.7 MHz | 2.499 MHz (code 7) | 2.475 MHz (code 2) | 2.489 MHz (code 14) | schematic summer, sim |
+| amplifier phase margin | at least 60 degrees | 105.8 degrees | 103.0 degrees | 110.6 degrees | schematic summer, sim |
+| rail starts of the amplifier, spread | at most 5 mV | 0.0015 mV | 0.0042 mV | 0.0007 mV | schematic summer, sim |
+| beta-multiplier current after a ramp | at least 1 uA | 5.04 uA | 3.89 uA | 7.86 uA | schematic, sim |
+| output current settling after a 1 us ramp | none | 0.92 us | 1.63 us | 0.45 us | schematic, sim |
+| counter bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | | | RTL, `make counter-bench counter-reset` |
 
-The top bench settles for 1 us after reset and analyses the last two periods. The average
-of the amplifiers' NMOS output gate moves by 0.35 mV between those periods at tt. One top
-run at tt takes 5 min 14 s of CPU on one thread (`signoff sim signoff/denharm.toml top
---corner tt --samples 0` on 2026-12-22, on the 8-core x86 machine of this project). The
-whole `.ci/run` took 109 core-minutes of CPU and 14 minutes on 8 cores, and 144
-core-minutes and 19 minutes in a second clean run on the same machine with the same
-figures.
+The top bench analyses 2.7 to 4.7 us, 0.55 us after the settle window closes. The long
+run shows that this window is not yet settled: between it and a window 82 us later the
+NMOS gate averages moved by -6.3 mV (I) and +3.9 mV (Q), and the pin harmonics H2 to H7
+moved by 2.4 to 23 dB, against the 1 dB that the window should hold. The later window
+gives HD2 of -67.9 dBc (I) and -67.5 dBc (Q). `doc/design_notes.rst` has the record and
+its cause, and `signoff/pending` lists it. The crossings are in `doc/crossings.rst`, and
+the review findings with their fixes in `doc/design_review.rst`.
 
 The rows that are not met and the parts that are not built yet are in `signoff/pending`.
 
@@ -70,7 +74,8 @@ The rows that are not met and the parts that are not built yet are in `signoff/p
 
 The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45
 with the IHP SG13G2 models under `$PDK_ROOT`, Yosys with read_slang, Icarus Verilog and
-Python 3 with numpy and pytest. `signoff run` judges every row of the specification on
+Python 3 with numpy and pytest, and for the drawn array KLayout (with the kit's PCells and
+DRC deck), Magic and Netgen. `signoff run` judges every row of the specification on
 the benches listed in `signoff/denharm.toml`. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending` with its reason.
@@ -85,3 +90,13 @@ make test    # unit tests, counter benches, signoff run, and the pending list
 `make corners` repeats `make typ` at tt, ss_cold and ff_hot, `make mc SEED=7` runs the
 top bench with 8 fixed mismatch seeds, and `make trim` searches the trim codes again and
 rewrites `trim/codes.sp`. `.ci/run` installs what CI needs and calls `make test`.
+
+| target | what it does |
+|---|---|
+| `make summer-netlist` | writes `netlist/summer_array.sp` from the weight table |
+| `make gds` | draws `build/gds/summer_array.gds` |
+| `make layout` | draws the array and runs its DRC and LVS through signoff |
+| `make pex` | the summer bench at tt on the extracted array |
+| `make picture` | redraws `doc/summer_array.png` |
+| `make -j5 crossings` | each block's shortest bench at the four crossings (outside CI) |
+| `make long-run` | the top bench at tt run on to a window 82 us later (outside CI, about 2 hours) |
