@@ -182,6 +182,40 @@ Transient stops at clock edges
   100 ns and a 1.5 us record, all 30 seeds and all 11 top runs finished in the CI run
   of 2026-12-22.
 
+Top window not settled after the settle switch (open)
+  The top bench's window (2.7 to 4.7 us) was compared with a window 82 us later, five
+  time constants of Cab with rhigh (16 us) or 2.5 of the closed-loop time constant
+  (33 us), in one run at tt on the schematic::
+
+      make long-run    # signoff sim build/long_run.toml top_long --corner tt --samples 0
+
+  The figures do not agree within 1 dB. HD2 moved from -70.5 to -67.9 dBc (I) and from
+  -64.6 to -67.5 dBc (Q), HD3 from -73.6 to -76.0 (I) and from -70.9 to -76.4 dBc (Q),
+  and H4 and H6 fell from -80 to -84 dBc to below -96 dBc. The phasor that each
+  harmonic lost or gained between the windows falls off as 1/n (-73.9, -78.0, -80.6,
+  -82.6, -84.1 and -85.4 dBc for H2 to H7 at the I pin), which is the leakage of a slow
+  drift through the window, not a change of the steady state. The NMOS gate averages
+  moved by -6.3 mV (I) and +3.9 mV (Q) between the windows. While settle is high the
+  switch holds gn near the replica voltage at 1 MHz too, so the output stage runs
+  without its class-AB drive and gp averages to another voltage. Cab therefore starts
+  about 5 mV from its free-running voltage when the switch opens and then relaxes with
+  the 33 us closed-loop time constant. The later window is the settled one, with HD2 of
+  -67.9 and -67.5 dBc. The fix is not made yet. A switch resistance that keeps the
+  coupling corner well below 1 MHz with a longer settle window, or a second settle
+  phase with a larger resistance, should bring Cab to its free-running voltage before
+  the window; either must be checked with the same long run. The item stands in
+  ``signoff/pending``.
+
+Bench time-outs with the extracted array
+  In the first clean-clone run with the drawn array, the filter bench (30 minute limit)
+  and the amplifier loop bench stalled in their operating points, because the extracted
+  array with its coupling capacitors fills in under ngspice's default sparse solver.
+  Every bench that holds the array now sets ``.option klu`` (amp_loop at tt: 12 s). The
+  same run started 44 simulations on a machine that other jobs shared, and the top runs
+  hit their 12 minute limit, which is now 20 minutes. One summer seed (29) stopped with
+  'timestep too small' at the reset release. The reset now reaches the flops through
+  1 kOhm, as from a pad driver, and that seed finishes.
+
 Loop-gain operating point at ss_cold
   The amp_loop bench recomputes the operating point for each of its four AC runs. At
   ss_cold the fourth one spent over 9 minutes in gmin and source stepping. The bench

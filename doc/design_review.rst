@@ -109,7 +109,9 @@ findings 11 to 15 name their own run.
      - settle switch and timer (finding 13), window moved to 2.7 to 4.7 us, one long
        run with a second window 82 us later
      - top (settle_gate_drift_mv), the long run in the design notes
-     - see the long run in the design notes
+     - not met: between the window and one 82 us later H2 moved by 2.6 (I) and
+       3.0 dB (Q) and the gate averages by -6.3 and +3.9 mV (long run, tt, schematic);
+       listed in the pending list
    * - 13
      - After a 1 us ramp the output stage shoots through to 574 uA and its current
        settles in 70 to 116 us
