@@ -44,12 +44,12 @@ signoff/denharm.toml BENCH --corner C --samples 0` on 2026-12-22, and "long run"
 
 | figure | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
-| THD H2 to H13, I pin | at most -50 dBc | -66.9 dBc | -65.9 dBc | -68.1 dBc | schematic, tt from the long run's first window, others sim |
+| THD H2 to H13, I pin | at most -50 dBc | -67.0 dBc | -65.9 dBc | -68.1 dBc | tt extracted summer, ss_cold and ff_hot schematic; sim |
 | THD H2 to H13, Q pin | at most -50 dBc | -63.3 dBc | -61.4 dBc | -63.4 dBc | as above |
-| fundamental, I and Q pins | 180 to 220 mV | 203.9, 204.2 mV | 201.4, 201.8 mV | 205.8, 205.9 mV | as above |
-| I/Q phase error | within 1 degree | -0.07 degree (100 kOhm switch) | -0.03 degree | -0.04 degree | schematic, sim |
-| HD2 at the pins (stretch, tt) | at most -65 dBc | -70.5, -64.6 dBc | -68.6, -62.2 dBc | -73.1, -65.1 dBc | as THD |
-| power from vdd and vref | at most 0.72 mW at tt | 0.384 mW (100 kOhm switch) | 0.257 mW | 0.648 mW | schematic, sim |
+| fundamental, I and Q pins | 180 to 220 mV | 203.8, 203.9 mV | 201.4, 201.8 mV | 205.8, 205.9 mV | as above |
+| I/Q phase error | within 1 degree | -0.03 degree | -0.03 degree | -0.04 degree | as above |
+| HD2 at the pins (stretch, tt) | at most -65 dBc | -70.5, -64.5 dBc | -68.6, -62.2 dBc | -73.1, -65.1 dBc | as above |
+| power from vdd and vref | at most 0.72 mW at tt | 0.379 mW | 0.257 mW | 0.648 mW | as above |
 | HD3 at the sums, 30 seeds at tt | at most -50 dBc | -69.6 dBc worst (I, seed 2) | | | extracted, `signoff sim ... summer --samples 30` |
 | odd harmonics H3 to H13 at the sums | none | -71.4 dBc worst (H5, I) | | | extracted, sim |
 | HD3 of the drawn array alone | at most -50 dBc | -76.3 dBc | -75.8 dBc | -76.7 dBc | extracted, `signoff run signoff/summer_array.toml` |
