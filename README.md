@@ -68,6 +68,17 @@ gives HD2 of -67.9 dBc (I) and -67.5 dBc (Q). `doc/design_notes.rst` has the rec
 its cause, and `signoff/pending` lists it. The crossings are in `doc/crossings.rst`, and
 the review findings with their fixes in `doc/design_review.rst`.
 
+The clean-clone `.ci/run` of 2026-12-22 on this tree (extracted summer array, every other
+block schematic) met every binding row at every corner and seed, with worst figures of
+-61.5 dBc THD (Q, ss_cold), 205.7 mV fundamental, -0.37 degree I/Q error (8 seeds),
+2.477 to 2.546 MHz trimmed filter corner, 103.1 degrees phase margin, 3.89 uA bias and
+0.379 mW at tt. The exception is the summer HD3 rows. There, 3 of 30 seeds stopped with
+'timestep too small' at the reset release, and the other 27 were at or below
+-71.7 dBc. That run took 212 core-minutes of CPU and 27.7 minutes on 8 cores, above the
+180 core-minutes that keep CI within its time on a 2-core machine. The 30 summer seeds
+on the extracted array (about 3.2 minutes each) and the 11 top runs (about 8 minutes
+each) take most of it.
+
 The rows that are not met and the parts that are not built yet are in `signoff/pending`.
 
 ## Tools
