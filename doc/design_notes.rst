@@ -214,7 +214,11 @@ Bench time-outs with the extracted array
   same run started 44 simulations on a machine that other jobs shared, and the top runs
   hit their 12 minute limit, which is now 20 minutes. One summer seed (29) stopped with
   'timestep too small' at the reset release. The reset now reaches the flops through
-  1 kOhm, as from a pad driver, and that seed finishes.
+  1 kOhm, as from a pad driver, and that seed finishes. In the next clean-clone run three
+  other seeds (5, 16 and 24) stopped at the same instant (100.6 ns), so the change only
+  moved the failure, as every earlier change of edge or step did. The summer HD3 rows
+  stand in ``signoff/pending`` with the worst of the other 27 seeds (-71.7 dBc). A slower
+  reset edge (5 ns) also passed seed 29 and was not tried on all 30 seeds.
 
 Loop-gain operating point at ss_cold
   The amp_loop bench recomputes the operating point for each of its four AC runs. At
