@@ -74,8 +74,10 @@ block schematic) met every binding row at every corner and seed, with worst figu
 2.477 to 2.546 MHz trimmed filter corner, 103.1 degrees phase margin, 3.89 uA bias and
 0.379 mW at tt. The exception is the summer HD3 rows. There, 3 of 30 seeds stopped with
 'timestep too small' at the reset release, and the other 27 were at or below
--71.7 dBc. That run took 212 core-minutes of CPU and 27.7 minutes on 8 cores, above the
-180 core-minutes that keep CI within its time on a 2-core machine. The 30 summer seeds
+-71.7 dBc, so those two rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN.
+`signoff/summer_array.toml` gives SIGNOFF PASS in the same run. The run took 200
+core-minutes of CPU and 26.6 minutes on 8 cores, above the 180 core-minutes that keep CI
+within its time on a 2-core machine. The 30 summer seeds
 on the extracted array (about 3.2 minutes each) and the 11 top runs (about 8 minutes
 each) take most of it.
 
