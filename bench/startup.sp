@@ -6,7 +6,7 @@ startup: bias and output stages after supply ramps of 1 us and 1 ms
 * RAMPS
 .param ramp_fast = 1u
 .param ramp_slow = 1m
-.param window = 2u
+.param window = 1u
 
 * FAST RAMP SUPPLIES (1 US)
 vsupply_fast supply_fast 0 pwl(0 0 {ramp_fast} {vdd})
@@ -24,7 +24,7 @@ creference_slow vref_slow 0 100n
 
 * SETTLE INPUTS
 * Each stands for the settle timer's output cell, which follows vdd while the supply
-* ramps and falls a 2 us window after the ramp, as after a reset release.
+* ramps and falls a 1 us window after the ramp, as after a reset release.
 vsettle_fast settle_source_fast 0 pwl(0 0 {ramp_fast} {vdd} {ramp_fast + window} {vdd} {ramp_fast + window + 1n} 0)
 rsettle_fast settle_source_fast settle_fast 2k
 vsettle_slow settle_source_slow 0 pwl(0 0 {ramp_slow} {vdd} {ramp_slow + window} {vdd} {ramp_slow + window + 1n} 0)

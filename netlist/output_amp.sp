@@ -23,14 +23,17 @@ xpm2 gp mir vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 xpo out gp vdd vdd sg13_lv_pmos w=32u l=0.2u ng=16 ad=10.9p as=10.9p pd=64.7u ps=64.7u    $ 80 uA, 16 mirror units
 xno out gn vss vss sg13_lv_nmos w=40u l=0.5u ng=16 ad=13.6p as=13.6p pd=80.7u ps=80.7u    $ 80 uA, 16 replica units, long for low DIBL
 xcab gp gn cap_cmim w=63.2u l=63.2u                                                        $ 6 pF, 18 times the NMOS gate load, so 0.95 of gp reaches gn
-xrab nrep gn vss rhigh w=0.5u l=896u                                                       $ 2.65 MOhm, 10 kHz corner with Cab
+xrab nrep gn vss rhigh w=0.5u l=179.2u                                                     $ 530 kOhm, 50 kHz corner with Cab
 
-* SETTLE SWITCH
-* On through reset and for 2 us after it, so that Cab reaches its running voltage in
-* that window. The closed loop moves gp against gn, which doubles the time constant to
-* 2 R Cab: 33 us at tt through rhigh alone, 0.22 to 0.39 us with the switch on.
+* SETTLE SWITCHES
+* On through reset and for 1 us after it. The closed loop moves gp against gn, so Cab
+* settles with 2 R Cab: 7 us at tt through rhigh alone, 0.22 to 0.39 us with xss on.
+* xmute shorts Rf at the same time, so the output rests at vcm and gp carries no 1 MHz
+* swing. Without it, Cab kept the swing's instantaneous value when xss opened, about
+* 5 mV from its running voltage, and the output stage then drifted for 100 us.
 xss gn settle nsettle vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 0.6 to 2.9 kOhm on, a few fF and pA on gn when off
 xrs nsettle nrep vss rppd w=0.5u l=19.2u                                                   $ 10 kOhm, since the replica node adds about 15 kOhm
+xmute inn settle fb vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u  $ 0.3 to 1.6 kOhm against Rf, 0.6 to 3 % of the signal left at the output
 
 * COMPENSATION
 xcc gp ncc cap_cmim w=23.1u l=23.1u                                                        $ 0.8 pF Miller, loop gain 7 at 2 MHz

@@ -25,23 +25,17 @@ module johnson_counter (
   assign phase = {~q, q};
 
   // SETTLE TIMER
-  // The amplifiers' settle window closes when the ring returns to its reset state
-  // for the second time, 32 clocks after release. Of the legal states only 8'h80,
-  // the last before the return, has q[7] set and q[6] clear.
+  // The amplifiers' settle window closes when the ring first returns to its reset
+  // state, 16 clocks after release. Of the legal states only 8'h80, the last before
+  // the return, has q[7] set and q[6] clear.
   logic wrap;
-  logic wrapped;  // first return seen
-  logic settled;  // second return seen
+  logic settled;
 
   assign wrap = q[7] & ~q[6];
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      wrapped <= 1'b0;
-      settled <= 1'b0;
-    end else begin
-      wrapped <= wrapped | wrap;
-      settled <= settled | (wrapped & wrap);
-    end
+    if (!rst_n) settled <= 1'b0;
+    else        settled <= settled | wrap;
   end
 
   assign settle = ~settled;

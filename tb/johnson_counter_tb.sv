@@ -4,7 +4,7 @@ module johnson_counter_tb;
 
   localparam int JOIN_LIMIT = 8;   // clocks allowed to reach the legal cycle
   localparam int FOLLOW = 32;      // clocks checked on the cycle afterwards
-  localparam int SETTLE_CLOCKS = 32;  // rising edges of the settle window after release
+  localparam int SETTLE_CLOCKS = 16;  // rising edges of the settle window after release
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;  // asserted by the first settle check
