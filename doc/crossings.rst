@@ -44,11 +44,10 @@ The passive crossings take the trim code of their resistor and capacitor corner,
 because the trim search reads the ladder's RC and the passives set it. The filter
 bench searches its own code at each crossing.
 
-Every row was met at every crossing, and no bench stopped. All figures are schematic
-figures (``signoff sim build/crossings.toml BENCH --corner CROSSING --samples 0``, run
-through ``make -j5 crossings`` on 2026-12-22). The summer and filter runs were made with
-the schematic summer array before the drawn array was signed off, and the amplifier,
-loop and start-up runs after the settle switch was sized.
+Every row was met at every crossing, and no bench stopped. The summer array is the
+extracted one, and every other block is schematic (``signoff sim build/crossings.toml
+BENCH --corner CROSSING --samples 0``, run through ``make -j3 crossings`` on 2026-12-23
+with the mute switch and the 530 kOhm rhigh in the amplifier).
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -59,45 +58,45 @@ loop and start-up runs after the settle switch was sized.
      - ss_fast_passives
      - ff_slow_passives
    * - summer, HD3 of sum_i and sum_q (at most -50 dBc)
-     - -77.1, -75.5 dBc
-     - -77.8, -76.4 dBc
-     - -77.8, -76.9 dBc
-     - -77.3, -75.4 dBc
+     - -75.9, -77.2 dBc
+     - -76.5, -77.5 dBc
+     - -75.8, -77.7 dBc
+     - -76.6, -76.9 dBc
    * - summer, H5 of sum_i and sum_q
-     - -71.6, -72.0 dBc
-     - -71.7, -72.2 dBc
-     - -71.7, -72.2 dBc
-     - -71.6, -72.2 dBc
+     - -71.3, -73.7 dBc
+     - -71.5, -73.6 dBc
+     - -71.5, -73.6 dBc
+     - -71.4, -73.9 dBc
    * - summer, tap skew
-     - 33.6 ps
-     - 30.8 ps
-     - 36.6 ps
-     - 11.7 ps
+     - 76.7 ps
+     - 61.6 ps
+     - 76.6 ps
+     - 30.0 ps
    * - filter, trimmed corner I and Q (2.3 to 2.7 MHz)
-     - 2.466 MHz, code 2
-     - 2.491 MHz, code 14
-     - 2.546 MHz, code 14
-     - 2.499 MHz, code 1
+     - 2.536, 2.534 MHz, code 1
+     - 2.473, 2.472 MHz, code 14
+     - 2.528, 2.527 MHz, code 14
+     - 2.475, 2.474 MHz, code 1
    * - filter, corner at the typical code
-     - 2.084 MHz
-     - 3.024 MHz
-     - 3.097 MHz
-     - 2.039 MHz
+     - 2.069 MHz
+     - 2.996 MHz
+     - 3.068 MHz
+     - 2.023 MHz
    * - amp_loop, phase margin (at least 60 degrees)
-     - 105.7 deg
-     - 108.7 deg
-     - 99.8 deg
-     - 114.8 deg
+     - 106.2 deg
+     - 109.4 deg
+     - 100.5 deg
+     - 115.3 deg
    * - amp_loop, loop gain at 2 MHz
      - 6.1
-     - 10.0
-     - 8.5
+     - 9.9
+     - 8.4
      - 7.0
    * - amp_dc_state, spread of rail starts (at most 5 mV)
-     - 0.0033 mV
-     - 0.0011 mV
-     - 0.0012 mV
-     - 0.0019 mV
+     - 0.0003 mV
+     - 0.0003 mV
+     - 0.0003 mV
+     - 0.0003 mV
    * - amp_dc_state, offset from vcm (at most 5 mV)
      - 0.48 mV
      - 0.11 mV
@@ -109,16 +108,21 @@ loop and start-up runs after the settle switch was sized.
      - 5.18 uA
      - 5.83 uA
    * - startup, output current settling after the 1 us ramp
-     - 1.33 us
-     - 0.28 us
-     - 1.73 us
-     - 0.82 us
+     - 15.3 us
+     - 0.26 us
+     - 1.52 us
+     - 0.72 us
    * - startup, peak output current after the 1 us ramp
-     - 348 uA
-     - 354 uA
-     - 173 uA
-     - 625 uA
+     - 349 uA
+     - 359 uA
+     - 176 uA
+     - 626 uA
 
 The settling after the 1 ms ramp is 0 at every crossing, because the output current is
-already within 10% of its final value when the ramp ends. The top bench was not run at
-the crossings.
+already within 10% of its final value when the ramp ends. After the 1 us ramp the
+settle window closes 1 us after the ramp, before the slow beta multiplier is up at
+ss_cold and 1.32 V, so Cab settles through rhigh (8 to 10 us) and the output current
+takes 15.3 us. This misses the 5 us aim for start-up. With the reset held 1 us past the
+ramp, so that settle falls 2 us after it, the same deck settles in 1.26 us (the bench's
+``window`` parameter set to 2 us in a copy of the run folder, also with 3 and 4 us). The tap skew is that of the extracted array, whose w3 taps
+arrive 15 to 25 ps late. The top bench was not run at the crossings.

@@ -20,9 +20,9 @@ Settle timer as a submodule
   A first settle timer was a 6-bit count in a module of its own. Yosys names the
   nets of a flattened submodule with a dot (``timer.count [5]``), which the SPICE
   writer in ``scripts/counter_netlist.py`` passes through, so the deck broke. The
-  timer now sits in the counter module and counts the ring's returns to its reset
-  state (two flops), which gives the 32-clock window with fewer cells on the clock.
-  The writer would still break on any submodule.
+  timer now sits in the counter module and flags the ring's first return to its
+  reset state (one flop), which gives the 16-clock window with fewer cells on the
+  clock. The writer would still break on any submodule.
 
 Reset test without a first edge
   With the testbench's ``rst_n`` declared as 0, Icarus sees no falling edge, so the
