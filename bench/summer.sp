@@ -14,7 +14,19 @@ creference vref 0 100n
 vclock clk_ext 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 rclock clk_ext clk 50
 vhalf half 0 {vdd/2}  $ clock threshold for the delay measurement
-vreset reset_source 0 pwl(0 0 100n 0 101n {vdd})
+* The reset still rises from 0 to vdd in 1 ns from 100 ns. The corners every 50 ps change
+* nothing in that ramp: each is a breakpoint, so ngspice takes steps of 50 ps or less while
+* rst_n crosses the thresholds and the master latches of the flops with D high switch
+* (100.4 to 101.0 ns). Over one 0.25 ns step there, Newton ran off with the compiled MOS
+* model and no smaller step recovered (doc/design_notes.rst, "Seeds that stopped at the
+* reset release").
+vreset reset_source 0 pwl(0 0 100n 0
++ 100.05n {vdd*0.05} 100.1n {vdd*0.10} 100.15n {vdd*0.15} 100.2n {vdd*0.20} 100.25n {vdd*0.25}
++ 100.3n {vdd*0.30} 100.35n {vdd*0.35} 100.4n {vdd*0.40} 100.45n {vdd*0.45} 100.5n {vdd*0.50}
++ 100.55n {vdd*0.55} 100.6n {vdd*0.60} 100.65n {vdd*0.65} 100.7n {vdd*0.70} 100.75n {vdd*0.75}
++ 100.8n {vdd*0.80} 100.85n {vdd*0.85} 100.9n {vdd*0.90} 100.95n {vdd*0.95} 101n {vdd}
++ 101.05n {vdd} 101.1n {vdd} 101.15n {vdd} 101.2n {vdd} 101.25n {vdd}
++ 101.3n {vdd} 101.35n {vdd} 101.4n {vdd} 101.45n {vdd} 101.5n {vdd})
 rreset reset_source rst_n 1k  $ reset pad driver
 
 * TRIM CODE

@@ -175,12 +175,11 @@ Transient stops at clock edges
   signoff/denharm.toml top --corner tt --samples 0``). We keep the 0.25 ns limit in
   every bench with the flops, keep the records short (the top bench now analyses the
   2 periods after the settle window, 2.7 to 4.7 us, in 6 min of CPU at tt, and the
-  summer bench analyses 1), and list every run that
-  still stops in ``signoff/pending``. The cause lies in the simulator or the kit's
-  compiled PSP model, and we have not found it. In the first full run 2 of the 30
-  summer seeds still stopped, both at the reset release. With the reset moved to
-  100 ns and a 1.5 us record, all 30 seeds and all 11 top runs finished in the CI run
-  of 2026-12-22.
+  summer bench analyses 1), and list every run that still stops in
+  ``signoff/pending``. How one such step ends a run is in "Seeds that stopped at the
+  reset release". In the first full run 2 of the 30 summer seeds still stopped, both
+  at the reset release. With the reset moved to 100 ns and a 1.5 us record, all 30
+  seeds and all 11 top runs finished in the CI run of 2026-12-22.
 
 Top window not settled after the settle switch (open)
   The top bench's window (2.7 to 4.7 us) was compared with a window 82 us later, five
@@ -219,6 +218,53 @@ Bench time-outs with the extracted array
   moved the failure, as every earlier change of edge or step did. The summer HD3 rows
   stand in ``signoff/pending`` with the worst of the other 27 seeds (-71.7 dBc). A slower
   reset edge (5 ns) also passed seed 29 and was not tried on all 30 seeds.
+
+Seeds that stopped at the reset release
+  Seeds 5, 16 and 24 of the summer bench (tt, extracted array) and the run without
+  mismatch stopped with 'timestep too small; trouble with node vdd' at 100.6 ns. There
+  rst_n, rising through 1 kOhm, crosses the thresholds of the reset transistors, and in
+  the four flops whose D is high (xff_i0 to xff_i2 and counter stage 0) the reset NAND,
+  the master transmission gate and the master inverter switch, from 100.4 to 101.0 ns.
+  The failed step ran from 100.375 to 100.625 ns, 0.25 ns across the start of that
+  switching. Newton ran off in it: before the first singular matrix the summer's rppd
+  instances report terminal voltages above their vmax of 9.9e9 V (``set ngdebug``).
+  After a failed step ngspice cuts the step by 8 and starts Newton from the last
+  iterate. Its OSDI load evaluates the compiled PSP and r3_cmc models at that iterate,
+  with no predictor and no limiting, so every retry met the same singular matrix
+  (xdrivers.xff_i1.net5 at tt) down to a step of 3e-22 s. One step that diverges thus
+  ends the run, and no smaller step after it recovers. This is why every earlier change
+  of edge or step only moved the failure. itl4 = 1000 changed nothing. The ngspice
+  source takes at least 100 Newton iterations whatever itl4 says, so the earlier
+  itl4 = 100 changed nothing either.
+
+  The 'singular matrix' on a #NOI node belongs to the operating point. In DC, the PSP
+  noise node has only 1/mig to ground, and that vanishes for an off device. Gmin stepping
+  settles it, and in the transient all 968 #NOI nodes stayed at exactly 0 V up to the
+  failure, so the node plays no part. Most clean-clone logs name an xsummer net there
+  instead, because the first singular node of the operating point differs by seed.
+
+  The fix keeps the steps short while the flops leave reset. The reset source still
+  ramps from 0 to vdd in 1 ns from 100 ns, but it has a corner every 50 ps up to
+  101.5 ns. Each corner is a breakpoint, so the steps there are at most 26 ps (143
+  points in 2 ns against about 10), about 2% more points over the run. The release was
+  moved by 0 to 0.41 ns in steps of 37 ps (12 runs to 130 ns each). The old deck stopped
+  in 11 of 12 runs at tt without mismatch and in 12 of 12 with seed 5, and the new one
+  in none. A slower edge is the weaker cure: a 5 ns ramp still stopped 1 of the 12.
+
+  ``signoff sim signoff/denharm.toml summer --corner tt --samples 30 -j 3`` finished all
+  30 seeds on the extracted array, with 5432 s of CPU (3.0 minutes a seed). The 27
+  seeds that had finished before give the same figures. The three new ones give an HD3
+  of -72.19 and -75.65 dBc (seed 5), -72.40 and -76.00 dBc (16) and -75.26 and
+  -75.84 dBc (24), I and Q. The worst are still seed 25 for I (-72.17 dBc) and seed 28
+  for Q (-71.66 dBc).
+
+  The record cannot be shortened. The steps sit at the 0.25 ns limit (4.65 points per
+  ns), so CPU follows the record's length, but the sums' DC is still settling with
+  about 57 ns. For seeds 5, 25 and 28, a window ending at 1.3 us gives HD3 from -60.4
+  to -64.8 dBc, against -71.7 to -80.7 dBc for the window ending at 1.5 us. With seed
+  5 run to 1.7 us, the 0.5 to 1.5 us window is not settled either. HD3 is -72.19 and
+  -75.65 dBc there, against -71.40 and -76.53 dBc in 0.7 to 1.7 us, and windows that end
+  at 1.6 us or later agree within 0.25 dB.
 
 Loop-gain operating point at ss_cold
   The amp_loop bench recomputes the operating point for each of its four AC runs. At
