@@ -14,19 +14,16 @@ creference vref 0 100n
 vclock clk_ext 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 rclock clk_ext clk 50
 vhalf half 0 {vdd/2}  $ clock threshold for the delay measurement
-* The reset still rises from 0 to vdd in 1 ns from 100 ns. The corners every 50 ps change
-* nothing in that ramp: each is a breakpoint, so ngspice takes steps of 50 ps or less while
-* rst_n crosses the thresholds and the master latches of the flops with D high switch
-* (100.4 to 101.0 ns). Over one 0.25 ns step there, Newton ran off with the compiled MOS
-* model and no smaller step recovered (doc/design_notes.rst, "Seeds that stopped at the
-* reset release").
-vreset reset_source 0 pwl(0 0 100n 0
-+ 100.05n {vdd*0.05} 100.1n {vdd*0.10} 100.15n {vdd*0.15} 100.2n {vdd*0.20} 100.25n {vdd*0.25}
-+ 100.3n {vdd*0.30} 100.35n {vdd*0.35} 100.4n {vdd*0.40} 100.45n {vdd*0.45} 100.5n {vdd*0.50}
-+ 100.55n {vdd*0.55} 100.6n {vdd*0.60} 100.65n {vdd*0.65} 100.7n {vdd*0.70} 100.75n {vdd*0.75}
-+ 100.8n {vdd*0.80} 100.85n {vdd*0.85} 100.9n {vdd*0.90} 100.95n {vdd*0.95} 101n {vdd}
-+ 101.05n {vdd} 101.1n {vdd} 101.15n {vdd} 101.2n {vdd} 101.25n {vdd}
-+ 101.3n {vdd} 101.35n {vdd} 101.4n {vdd} 101.45n {vdd} 101.5n {vdd})
+* The reset ramp has a corner every 50 ps, each a breakpoint, so the steps stay short
+* while the flops leave reset. A single 0.25 ns step across that switching made Newton
+* run off in the compiled MOS model, and no smaller step recovered.
+vreset reset_source 0 pwl(0 0 37.5n 0
++ 37.55n {vdd*0.05} 37.60n {vdd*0.10} 37.65n {vdd*0.15} 37.70n {vdd*0.20} 37.75n {vdd*0.25}
++ 37.80n {vdd*0.30} 37.85n {vdd*0.35} 37.90n {vdd*0.40} 37.95n {vdd*0.45} 38.00n {vdd*0.50}
++ 38.05n {vdd*0.55} 38.10n {vdd*0.60} 38.15n {vdd*0.65} 38.20n {vdd*0.70} 38.25n {vdd*0.75}
++ 38.30n {vdd*0.80} 38.35n {vdd*0.85} 38.40n {vdd*0.90} 38.45n {vdd*0.95} 38.50n {vdd}
++ 38.55n {vdd} 38.60n {vdd} 38.65n {vdd} 38.70n {vdd} 38.75n {vdd}
++ 38.80n {vdd} 38.85n {vdd} 38.90n {vdd} 38.95n {vdd} 39.00n {vdd})
 rreset reset_source rst_n 1k  $ reset pad driver
 
 * TRIM CODE
@@ -64,17 +61,17 @@ save v(clk) v(half) v(sum_i) v(sum_q)
 
 * Hold the step at 0.25 ns. With longer steps the run stops at a clock edge with
 * 'timestep too small' (seen at 0.5 ns and at the default step).
-tran 1n 1.5u 0.45u 0.25n
+tran 1n 1.54u 0.49u 0.25n
 
 * TAP DELAYS
 * Every tap edge is taken modulo the clock period from one clock edge, rising and falling.
-meas tran clock_edge when v(clk)=v(half) rise=1 from=0.5u
+meas tran clock_edge when v(clk)=v(half) rise=1 from=0.54u
 let period = 62.5n
 let delay_max = 0
 let delay_min = 1
 foreach tap tap_i0 tap_i1 tap_i2 tap_i3 tap_i4 tap_i5 tap_i6 tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6
-  meas tran edge_rise when v($tap)=0.4 rise=1 from=0.5u
-  meas tran edge_fall when v($tap)=0.4 fall=1 from=0.5u
+  meas tran edge_rise when v($tap)=0.4 rise=1 from=0.54u
+  meas tran edge_fall when v($tap)=0.4 fall=1 from=0.54u
   let offset = edge_rise - clock_edge
   let delay_rise = offset - period*floor(offset/period)
   let offset = edge_fall - clock_edge
@@ -93,8 +90,8 @@ print tap_skew_ps tap_delay_ps
 * POWER
 let reference_power = -i(vreference)*v(vref_ext)
 let supply_power = -i(vsupply)*v(vdd_ext)
-meas tran reference_average avg reference_power from=0.5u to=1.5u
-meas tran supply_average avg supply_power from=0.5u to=1.5u
+meas tran reference_average avg reference_power from=0.54u to=1.54u
+meas tran supply_average avg supply_power from=0.54u to=1.54u
 let vref_power_uw = reference_average*1e6
 let vdd_power_uw = supply_average*1e6
 print vref_power_uw vdd_power_uw

@@ -9,16 +9,16 @@ alterparam vac_i = $&vac_i_op
 alterparam vac_q = $&vac_q_op
 reset
 
-* The first window is the top bench's, 1.7 to 3.7 us. The second ends 42 us later,
+* The first window is the top bench's, 1.575 to 3.575 us. The second ends 42 us later,
 * 5.2 of the 8 us closed-loop time constants of Cab with rhigh at tt.
 save out_i out_q xdut.xamp_i.gn xdut.xamp_q.gn
-tran 0.25n 45.7u 0 0.25n
+tran 0.25n 45.575u 0 0.25n
 
 * NMOS GATE AVERAGE IN BOTH WINDOWS
-meas tran gate_i_early avg v(xdut.xamp_i.gn) from=1.7u to=3.7u
-meas tran gate_q_early avg v(xdut.xamp_q.gn) from=1.7u to=3.7u
-meas tran gate_i_late avg v(xdut.xamp_i.gn) from=43.7u to=45.7u
-meas tran gate_q_late avg v(xdut.xamp_q.gn) from=43.7u to=45.7u
+meas tran gate_i_early avg v(xdut.xamp_i.gn) from=1.575u to=3.575u
+meas tran gate_q_early avg v(xdut.xamp_q.gn) from=1.575u to=3.575u
+meas tran gate_i_late avg v(xdut.xamp_i.gn) from=43.575u to=45.575u
+meas tran gate_q_late avg v(xdut.xamp_q.gn) from=43.575u to=45.575u
 let gate_shift_i_mv = (gate_i_late - gate_i_early) * 1e3
 let gate_shift_q_mv = (gate_q_late - gate_q_early) * 1e3
 print gate_shift_i_mv gate_shift_q_mv

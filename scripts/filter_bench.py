@@ -78,8 +78,9 @@ def bench_deck(header, netlist, codes, temp, vdd, vref):
 .include {header}
 .include {netlist}
 
-* The extracted summer array fills in under the default sparse solver
-.option klu
+* The extracted summer array fills in under the default sparse solver. Gmin stepping
+* took 7 s an operating point with it and source stepping under 1 s, with the same corners.
+.option klu gminsteps=0
 
 * Every bench node rests near vref/2. Without these the operating point falls back to
 * source stepping through the summer strings, which takes a minute per code.
