@@ -2,7 +2,10 @@
 .include $ROOT/trim/codes.sp
 
 * SOLVER
-.option method=gear klu reltol=1e-3 gminsteps=0
+* trtol=1 lets the step control see a flop start to switch and cut the step before
+* Newton runs off in the compiled MOS model. With the default of 7 the ff_hot run
+* stopped at a clock edge (2.677 us).
+.option method=gear klu reltol=1e-3 gminsteps=0 trtol=1
 
 * The operating point is the counter's reset state, which puts the pins away from
 * vcm. The 100 nF capacitors are started at vcm through .ic on their far plates,

@@ -61,6 +61,15 @@ Settle path of 100 kOhm too slow
   output current settles within 0.92 us of a 1 us ramp at tt (1.63 us at ss_cold).
   Off, it leaves HD2 and HD3 of one amplifier unchanged and leaks 1.4 pA at ff_hot.
 
+Settle window shorter than the bias start-up
+  With the 16-clock window, the startup bench (settle falling 1 us after a 1 us ramp)
+  gives 10.4 us of output-current settling at ss_cold and 15.3 us at ss, 0 C and
+  1.32 V, against the 5 us aim. The beta multiplier is not up when the switch opens,
+  so Cab settles through rhigh afterwards. With settle falling 2 us after the ramp,
+  the same decks settle in 1.62 and 1.26 us (copies of the run folders with the
+  ``window`` parameter changed). We kept the short window, because every top run pays
+  for a longer one, and the README asks for the reset to be held 1 us past the ramp.
+
 False operating point at ss_cold and 1.32 V
   Without nodesets, source stepping failed from a cold start there, and ngspice's
   transient fallback returned a point with pbias at 1.85 V, above the supply, where
@@ -174,36 +183,57 @@ Transient stops at clock edges
   and the top bench finish at tt (top: 5 min 14 s of CPU for 3.2 us, ``signoff sim
   signoff/denharm.toml top --corner tt --samples 0``). We keep the 0.25 ns limit in
   every bench with the flops, keep the records short (the top bench now analyses the
-  2 periods after the settle window, 2.7 to 4.7 us, in 6 min of CPU at tt, and the
+  2 periods after the settle window, 1.575 to 3.575 us, in 6 min of CPU at tt, and the
   summer bench analyses 1), and list every run that still stops in
   ``signoff/pending``. How one such step ends a run is in "Seeds that stopped at the
   reset release". In the first full run 2 of the 30 summer seeds still stopped, both
   at the reset release. With the reset moved to 100 ns and a 1.5 us record, all 30
   seeds and all 11 top runs finished in the CI run of 2026-12-22.
 
-Top window not settled after the settle switch (open)
-  The top bench's window (2.7 to 4.7 us) was compared with a window 82 us later, five
-  time constants of Cab with rhigh (16 us) or 2.5 of the closed-loop time constant
-  (33 us), in one run at tt on the schematic::
+Top window not settled after the settle switch
+  The first long run compared the top window (then 2.7 to 4.7 us) with a window 82 us
+  later, at tt with the schematic summer. HD2 moved from -70.5 to -67.9 dBc (I) and
+  from -64.6 to -67.5 dBc (Q), and H2 to H7 by up to 23 dB, against 1 dB. The phasor
+  that each harmonic gained or lost fell off as 1/n, the leakage of a slow drift.
+  Shorter runs found two causes, and the first explanation (gp averaging to another
+  voltage while the switch is on) was wrong:
+
+  - While xss is on, Cab follows gp's 1 MHz swing with 0.3 us, and when xss opens it
+    keeps the value of that instant. In an amplifier-only deck at tt (ideal 1 MHz
+    inputs through 1 kOhm, the top's pin loads, settle falling at 2.15 us) gn then sat
+    +6.1 mV (I) and -4.0 mV (Q) from its running voltage and drifted back with about
+    40 us. The error depends on the phase at release, which is why I and Q moved in
+    opposite directions.
+  - In reset the pins sat 237 mV above vcm. The top bench starts the 100 nF load
+    capacitors at vcm, which leaves those 237 mV across the rest of the load at the
+    operating point, so the 4.7 nF of the tissue model started at 36 mV. It discharged
+    with 8 us after release, and its current through the 1 kOhm series resistor moved
+    both pins by 2 mV (I from 401.7 to 399.7 mV over the long run).
+
+  xmute now shorts Rf while settle is high, so the output rests at vcm in reset and gp
+  carries no swing while Cab settles. In the same deck, with settle falling at 1.15 us,
+  the error 1 us after release fell to +0.8 mV (I) and -0.02 mV (Q). A larger switch
+  resistance was tried first and did not help, because 30 kOhm still made gn jump by
+  +3.8 and -1.8 mV when it opened. rhigh went from 2.65 MOhm to 530 kOhm, so what is
+  left decays with 8 us instead of 40 us (+0.5 and -0.07 mV 1 us after release). The top
+  bench at tt gave the same harmonics within 0.5 dB with either rhigh, and the phase
+  margin stayed at 100.5 to 115.3 degrees over the corners and crossings. The settle
+  window went from 32 to 16 clocks, since the amplifier no longer has to settle with the
+  signal on, and the top window moved to 0.55 us after it.
+
+  The second long run compared the top window (1.7 to 3.7 us) with one ending 42 us
+  later, 5.2 of the 8 us time constants, at tt with the extracted summer::
 
       make long-run    # signoff sim build/long_run.toml top_long --corner tt --samples 0
 
-  The figures do not agree within 1 dB. HD2 moved from -70.5 to -67.9 dBc (I) and from
-  -64.6 to -67.5 dBc (Q), HD3 from -73.6 to -76.0 (I) and from -70.9 to -76.4 dBc (Q),
-  and H4 and H6 fell from -80 to -84 dBc to below -96 dBc. The phasor that each
-  harmonic lost or gained between the windows falls off as 1/n (-73.9, -78.0, -80.6,
-  -82.6, -84.1 and -85.4 dBc for H2 to H7 at the I pin), which is the leakage of a slow
-  drift through the window, not a change of the steady state. The NMOS gate averages
-  moved by -6.3 mV (I) and +3.9 mV (Q) between the windows. While settle is high the
-  switch holds gn near the replica voltage at 1 MHz too, so the output stage runs
-  without its class-AB drive and gp averages to another voltage. Cab therefore starts
-  about 5 mV from its free-running voltage when the switch opens and then relaxes with
-  the 33 us closed-loop time constant. The later window is the settled one, with HD2 of
-  -67.9 and -67.5 dBc. The fix is not made yet. A switch resistance that keeps the
-  coupling corner well below 1 MHz with a longer settle window, or a second settle
-  phase with a larger resistance, should bring Cab to its free-running voltage before
-  the window; either must be checked with the same long run. The item stands in
-  ``signoff/pending``.
+  H2 to H7 of the I pin agree within 0.3 dB, and H2 to H5 and H7 of the Q pin within
+  0.8 dB. H6 of Q moved from -104.7 to -106.2 dBc, 1.5 dB. The change phasors of Q fall
+  as 1/n from -102.1 dBc (H2), so a drift of about a microvolt at the Q pin is still
+  leaking into that window. The gate averages moved by -0.59 mV (I) and +0.06 mV (Q).
+  This run used the deck with the reset released at 200 ns. The top bench now
+  releases it at 75 ns, two clock periods earlier with the window moved by the same
+  amount. The row stands in ``signoff/pending`` with H6 of Q. It is the second of three
+  attempts.
 
 Bench time-outs with the extracted array
   In the first clean-clone run with the drawn array, the filter bench (30 minute limit)
@@ -215,9 +245,8 @@ Bench time-outs with the extracted array
   'timestep too small' at the reset release. The reset now reaches the flops through
   1 kOhm, as from a pad driver, and that seed finishes. In the next clean-clone run three
   other seeds (5, 16 and 24) stopped at the same instant (100.6 ns), so the change only
-  moved the failure, as every earlier change of edge or step did. The summer HD3 rows
-  stand in ``signoff/pending`` with the worst of the other 27 seeds (-71.7 dBc). A slower
-  reset edge (5 ns) also passed seed 29 and was not tried on all 30 seeds.
+  moved the failure, as every earlier change of edge or step did. The next entry has
+  the cause and the cure.
 
 Seeds that stopped at the reset release
   Seeds 5, 16 and 24 of the summer bench (tt, extracted array) and the run without
@@ -264,7 +293,10 @@ Seeds that stopped at the reset release
   to -64.8 dBc, against -71.7 to -80.7 dBc for the window ending at 1.5 us. With seed
   5 run to 1.7 us, the 0.5 to 1.5 us window is not settled either. HD3 is -72.19 and
   -75.65 dBc there, against -71.40 and -76.53 dBc in 0.7 to 1.7 us, and windows that end
-  at 1.6 us or later agree within 0.25 dB.
+  at 1.6 us or later agree within 0.25 dB. The reset is therefore released at 37.5 ns,
+  one clock period earlier at the same phase, and the record ends at 1.54 us, so that
+  the analysed period starts 0.5 us after the release. The top bench got the same
+  reset ramp, released at 75 ns, through 1 kOhm.
 
 Loop-gain operating point at ss_cold
   The amp_loop bench recomputes the operating point for each of its four AC runs. At
@@ -297,3 +329,7 @@ Slow operating points
   back to source stepping, up to about 56 s per trim code at ss in the filter bench
   and 27 s in the top bench. The top bench sets ``gminsteps=0`` to go straight to
   source stepping (7 s at tt).
+
+  The filter deck still ran gmin stepping with the extracted array, about 7 s for
+  each of its 16 codes at tt. With ``gminsteps=0`` its search at tt took 18.5 s
+  against 127 s and printed the same corners for every code.

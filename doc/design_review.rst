@@ -54,7 +54,7 @@ findings 11 to 15 name their own run.
        -56 dBc
      - serious
      - Cab 6 pF with 2.65 MOhm rhigh (divider 0.95, corner 10 kHz), output NMOS
-       at L = 0.5 um
+       at L = 0.5 um; rhigh is 530 kOhm (corner 50 kHz) since finding 12
      - top (hd2_i_dbc, hd2_q_dbc)
      - -71.5 and -64.8 dBc
    * - 6
@@ -106,20 +106,23 @@ findings 11 to 15 name their own run.
      - The top window at 1.2 to 3.2 us is not settled: HD2 of Q moved from -64.8 to
        -67.4 dBc against a window at 14.2 to 16.2 us
      - serious
-     - settle switch and timer (finding 13), window moved to 2.7 to 4.7 us, one long
-       run with a second window 82 us later
+     - settle switch and timer (finding 13), and a mute switch across Rf while settle
+       is high so that Cab settles without the signal; rhigh 530 kOhm; window
+       1.575 to 3.575 us, 0.55 us after the 16-clock settle window; one long run with a
+       second window 42 us later
      - top (settle_gate_drift_mv), the long run in the design notes
-     - not met: between the window and one 82 us later H2 moved by 2.6 (I) and
-       3.0 dB (Q) and the gate averages by -6.3 and +3.9 mV (long run, tt, schematic);
-       listed in the pending list
+     - not met: H2 to H7 of both pins agree within 0.8 dB between the windows except
+       H6 of Q (-104.7 against -106.2 dBc); gate averages moved by -0.59 and +0.06 mV
+       (long run, tt, extracted summer, 2026-12-23); listed in the pending list
    * - 13
      - After a 1 us ramp the output stage shoots through to 574 uA and its current
        settles in 70 to 116 us
      - moderate
      - 2u/0.13u NMOS and 10 kOhm rppd across rhigh while settle is high (reset and
-       32 clocks after it)
+       16 clocks after it)
      - startup (amp_settle_1us_us, amp_settle_1ms_us, ipeak_1us_ua)
-     - settles in 0.92 us after the 1 us ramp, peak 328 uA (schematic, tt)
+     - settles in 1.0 us after the 1 us ramp at tt, peak 331 uA; 10.4 us at ss_cold,
+       where the bias comes up after the settle window (schematic)
    * - 14
      - amp_loop's operating point came from ngspice's transient fallback at ss_cold,
        and its nodesets hinted at a second DC state

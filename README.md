@@ -19,18 +19,21 @@ each pin through 1 kOhm.
 
 | cell | file | content |
 |---|---|---|
-| johnson_counter | `rtl/johnson_counter.sv`, written to SPICE by `make counter` | 8 flops, majority correction on stages 0 and 4, settle timer (2 flops) |
+| johnson_counter | `rtl/johnson_counter.sv`, written to SPICE by `make counter` | 8 flops, majority correction on stages 0 and 4, settle timer (1 flop) |
 | square_drivers | `netlist/square_drivers.sp` | clock buffer, 14 retiming flops, identical predrivers, one leg for each string, dummy width up to the w0 load |
 | summer_array | `netlist/summer_array.sp` (written by `scripts/summer_netlist.py`), drawn by `scripts/summer_layout.py` | eight- and seven-unit strings of 27 kOhm rppd units, (2, 8), (0, 9), (1, 6), (2, 2) for w0 to w3, 716 units, common centroid with I and Q interleaved |
 | rc_ladder | `netlist/rc_ladder.sp` | C1 on the sum node, R2, C2, R3, C3, 4-bit cmim banks |
-| output_amp | `netlist/output_amp.sp` | folded-cascode PMOS input, class-AB output, settle switch across rhigh, Rin = Rf = 50 kOhm, 1 kOhm to the pin |
+| output_amp | `netlist/output_amp.sp` | folded-cascode PMOS input, class-AB output, settle switch across rhigh, mute switch across Rf, Rin = Rf = 50 kOhm, 1 kOhm to the pin |
 | bias_gen | `netlist/bias_gen.sp` | weak-inversion beta multiplier with start-up, vcm divider |
 | denharm | `netlist/denharm.sp` | top level |
 
-The counter's `settle` output is high while `rst_n` is low and for 32 clocks after its
-release. While it is high, each amplifier's switch puts 10 kOhm across the rhigh that
-biases the NMOS output gate, so the coupling capacitor reaches its operating voltage in
-about 1 us instead of 33 us.
+The counter's `settle` output is high while `rst_n` is low and for 16 clocks (1 us)
+after its release. While it is high, each amplifier's switch puts 10 kOhm across the
+rhigh that biases the NMOS output gate, and a second switch shorts Rf, so the output
+rests at vcm and the coupling capacitor reaches its quiescent voltage in about 0.3 us
+instead of 8 us. The pins therefore carry no signal and no offset until 1 us after the
+reset release. At ss and 0 C the bias needs about 2.3 us after a 1 us supply ramp, so
+`rst_n` should be held at least 1 us past the end of the ramp.
 
 ## Results
 
@@ -112,4 +115,4 @@ rewrites `trim/codes.sp`. `.ci/run` installs what CI needs and calls `make test`
 | `make pex` | the summer bench at tt on the extracted array |
 | `make picture` | redraws `doc/summer_array.png` |
 | `make -j5 crossings` | each block's shortest bench at the four crossings (outside CI) |
-| `make long-run` | the top bench at tt run on to a window 82 us later (outside CI, about 2 hours) |
+| `make long-run` | the top bench at tt run on to a window 42 us later (outside CI, about 90 minutes) |
