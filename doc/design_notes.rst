@@ -230,9 +230,9 @@ Top window not settled after the settle switch
   0.8 dB. H6 of Q moved from -104.7 to -106.2 dBc, 1.5 dB. The change phasors of Q fall
   as 1/n from -102.1 dBc (H2), so a drift of about a microvolt at the Q pin is still
   leaking into that window. The gate averages moved by -0.59 mV (I) and +0.06 mV (Q).
-  This run used the deck with the reset released at 200 ns. The top bench now
-  releases it at 75 ns, two clock periods earlier with the window moved by the same
-  amount. The row stands in ``signoff/pending`` with H6 of Q. It is the second of three
+  This run used the deck with the reset released at 200 ns and the default trtol. The
+  top bench now releases it at 75 ns, two clock periods earlier with the window moved
+  by the same amount, and sets trtol=1, which moved the tt figures by at most 0.1 dB. The row stands in ``signoff/pending`` with H6 of Q. It is the second of three
   attempts.
 
 Bench time-outs with the extracted array
@@ -297,6 +297,19 @@ Seeds that stopped at the reset release
   one clock period earlier at the same phase, and the record ends at 1.54 us, so that
   the analysed period starts 0.5 us after the release. The top bench got the same
   reset ramp, released at 75 ns, through 1 kOhm.
+
+Top run stopped at a clock edge at ff_hot
+  In the clean-clone run of 2026-12-23 the top bench at ff_hot stopped with 'timestep
+  too small' at 2.677 us, 0.49 ns into a falling clock edge, where the counter's flops
+  switch. It is the run-off of the previous entry at a clock edge, and the other 10 top
+  runs and all 30 summer seeds finished. With ``trtol=1`` (7 by default) the step
+  control reacts as soon as a flop starts to switch, and the same ff_hot deck finished
+  with THD of -66.6 and -66.9 dBc. At tt the figures moved by at most 0.1 dB. It costs
+  CPU: 650 to 670 s for a top run against about 370 s, with two runs at once. Larger
+  steps do not win it back, because with ``trtol=1`` and a limit of 0.5 or 1 ns the top
+  runs stopped at 0.96 to 2.33 us. The top bench now sets ``trtol=1`` and keeps the
+  0.25 ns limit. The summer bench keeps the default, since none of its 60 seeds in
+  two clean-clone runs stopped at a clock edge.
 
 Loop-gain operating point at ss_cold
   The amp_loop bench recomputes the operating point for each of its four AC runs. At

@@ -39,50 +39,44 @@ reset release. At ss and 0 C the bias needs about 2.3 us after a 1 us supply ram
 
 The summer array is drawn, and `signoff run signoff/summer_array.toml` signs it off
 (SIGNOFF PASS: DRC, LVS, extraction, HD3 of the extracted array at three corners and its
-planted fault). The models configuration simulates the extracted array in every bench
-that holds it. Each figure below names its view (schematic, or extracted for the summer
-array with everything else schematic) and its run. Runs named "sim" are `signoff sim
-signoff/denharm.toml BENCH --corner C --samples 0` on 2026-12-22, and "long run" is
-`make long-run` on the same day (schematic).
+planted fault). Every bench that holds the array simulates the extracted one, and every
+other block is schematic. Unless a row says otherwise, the figures come from the
+clean-clone `.ci/run` of 2026-12-23 (`signoff run signoff/denharm.toml`).
 
 | figure | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
-| THD H2 to H13, I pin | at most -50 dBc | -67.0 dBc | -65.9 dBc | -68.1 dBc | tt extracted summer, ss_cold and ff_hot schematic; sim |
-| THD H2 to H13, Q pin | at most -50 dBc | -63.3 dBc | -61.4 dBc | -63.4 dBc | as above |
-| fundamental, I and Q pins | 180 to 220 mV | 203.8, 203.9 mV | 201.4, 201.8 mV | 205.8, 205.9 mV | as above |
-| I/Q phase error | within 1 degree | -0.03 degree | -0.03 degree | -0.04 degree | as above |
-| HD2 at the pins (stretch, tt) | at most -65 dBc | -70.5, -64.5 dBc | -68.6, -62.2 dBc | -73.1, -65.1 dBc | as above |
-| power from vdd and vref | at most 0.72 mW at tt | 0.379 mW | 0.257 mW | 0.648 mW | as above |
-| HD3 at the sums, 30 seeds at tt | at most -50 dBc | -69.6 dBc worst (I, seed 2) | | | extracted, `signoff sim ... summer --samples 30` |
-| odd harmonics H3 to H13 at the sums | none | -71.4 dBc worst (H5, I) | | | extracted, sim |
+| THD H2 to H13, I pin | at most -50 dBc | -67.4 dBc | -66.5 dBc | -66.6 dBc | extracted summer, CI |
+| THD H2 to H13, Q pin | at most -50 dBc | -67.3 dBc | -65.9 dBc | -66.9 dBc | extracted summer, CI |
+| fundamental, I and Q pins | 180 to 220 mV | 203.5, 203.7 mV | 200.9, 201.3 mV | 205.3, 205.4 mV | extracted summer, CI |
+| I/Q phase error | within 1 degree | -0.08 degree | -0.09 degree | -0.06 degree | extracted summer, CI |
+| I/Q phase error, 8 seeds at tt | within 1 degree | -0.41 degree worst (seed 5) | | | extracted summer, CI |
+| HD2 at the pins (stretch at tt) | at most -65 dBc | -68.7, -67.9 dBc | -67.2, -66.4 dBc | -67.9, -67.7 dBc | extracted summer, CI |
+| power from vdd and vref | at most 0.72 mW at tt | 0.379 mW | 0.261 mW | 0.644 mW | extracted summer, CI |
+| HD3 at the sums, 30 seeds at tt | at most -50 dBc | -71.3 dBc worst (I, seed 18) | | | extracted, CI |
+| odd harmonics H3 to H13 at the sums | none | -71.5 dBc worst (H5, I) | | | extracted, `signoff sim ... summer --corner tt --samples 0` |
 | HD3 of the drawn array alone | at most -50 dBc | -76.3 dBc | -75.8 dBc | -76.7 dBc | extracted, `signoff run signoff/summer_array.toml` |
-| filter corner, trimmed | 2.3 to 2.7 MHz | 2.499 MHz (code 7) | 2.475 MHz (code 2) | 2.489 MHz (code 14) | schematic summer, sim |
-| amplifier phase margin | at least 60 degrees | 105.8 degrees | 103.0 degrees | 110.6 degrees | schematic summer, sim |
-| rail starts of the amplifier, spread | at most 5 mV | 0.0015 mV | 0.0042 mV | 0.0007 mV | schematic summer, sim |
-| beta-multiplier current after a ramp | at least 1 uA | 5.04 uA | 3.89 uA | 7.86 uA | schematic, sim |
-| output current settling after a 1 us ramp | none | 0.92 us | 1.63 us | 0.45 us | schematic, sim |
-| counter bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | | | RTL, `make counter-bench counter-reset` |
+| filter corner, trimmed | 2.3 to 2.7 MHz | 2.479 MHz (code 7) | 2.546 MHz (code 1) | 2.471 MHz (code 14) | extracted summer, CI |
+| amplifier phase margin | at least 60 degrees | 106.4 degrees | 103.6 degrees | 111.2 degrees | extracted summer, CI |
+| rail starts of the amplifier, spread | at most 5 mV | 0.0003 mV | 0.0005 mV | 0.0002 mV | extracted summer, CI |
+| beta-multiplier current after a ramp | at least 1 uA | 5.04 uA | 3.89 uA | 7.86 uA | schematic, CI |
+| output current settling after a 1 us ramp | none (aim 5 us) | 1.0 us | 10.4 us | 0.41 us | schematic, CI |
+| counter bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | | | RTL, CI |
 
-The top bench analyses 2.7 to 4.7 us, 0.55 us after the settle window closes. The long
-run shows that this window is not yet settled: between it and a window 82 us later the
-NMOS gate averages moved by -6.3 mV (I) and +3.9 mV (Q), and the pin harmonics H2 to H7
-moved by 2.4 to 23 dB, against the 1 dB that the window should hold. The later window
-gives HD2 of -67.9 dBc (I) and -67.5 dBc (Q). `doc/design_notes.rst` has the record and
-its cause, and `signoff/pending` lists it. The crossings are in `doc/crossings.rst`, and
-the review findings with their fixes in `doc/design_review.rst`.
+The top bench analyses 1.575 to 3.575 us, 0.55 us after the settle window closes. The
+long run (`make long-run`, tt, extracted summer) compared the same window, then at 1.7
+to 3.7 us with the reset released 125 ns later, with one 42 us later. Every harmonic H2 to H7 of the I pin agrees within 0.3 dB, and of the Q pin within
+0.8 dB, except H6 of Q (-104.7 against -106.2 dBc), so `signoff/pending` keeps the item.
+The settling after a 1 us ramp misses its 5 us aim at ss_cold, because the settle window
+closes before the bias is up. The crossings are in `doc/crossings.rst`, the failures met
+on the way in `doc/design_notes.rst`, and the review findings with their fixes in
+`doc/design_review.rst`.
 
-The clean-clone `.ci/run` of 2026-12-22 on this tree (extracted summer array, every other
-block schematic) met every binding row at every corner and seed, with worst figures of
--61.5 dBc THD (Q, ss_cold), 205.7 mV fundamental, -0.37 degree I/Q error (8 seeds),
-2.477 to 2.546 MHz trimmed filter corner, 103.1 degrees phase margin, 3.89 uA bias and
-0.379 mW at tt. The exception is the summer HD3 rows. There, 3 of 30 seeds stopped with
-'timestep too small' at the reset release, and the other 27 were at or below
--71.7 dBc, so those two rows stand in `signoff/pending` and the verdict is SIGNOFF OPEN.
-`signoff/summer_array.toml` gives SIGNOFF PASS in the same run. The run took 200
-core-minutes of CPU and 26.6 minutes on 8 cores, above the 180 core-minutes that keep CI
-within its time on a 2-core machine. The 30 summer seeds
-on the extracted array (about 3.2 minutes each) and the 11 top runs (about 8 minutes
-each) take most of it.
+The clean-clone `.ci/run` of 2026-12-23 exited 0. It gave SIGNOFF OPEN for denharm, where
+only the rows and parts of `signoff/pending` fail, and SIGNOFF PASS for summer_array.
+Every binding row was met at every corner and seed. It took 208 core-minutes of CPU and
+27.5 minutes on 8 cores, above the 180 core-minutes that keep CI within its time on a
+2-core machine. The 11 top runs took 112 minutes and the 30 summer seeds 90 minutes
+(summed run times), and `signoff/pending` lists the overrun.
 
 The rows that are not met and the parts that are not built yet are in `signoff/pending`.
 
