@@ -27,10 +27,10 @@ xrab nrep gn vss rhigh w=0.5u l=179.2u                                          
 
 * SETTLE SWITCHES
 * On through reset and for 1 us after it. The closed loop moves gp against gn, so Cab
-* settles with 2 R Cab: 7 us at tt through rhigh alone, 0.22 to 0.39 us with xss on.
+* settles with 2 R Cab: about 8 us at tt through rhigh alone, 0.22 to 0.39 us with xss on.
 * xmute shorts Rf at the same time, so the output rests at vcm and gp carries no 1 MHz
-* swing. Without it, Cab kept the swing's instantaneous value when xss opened, about
-* 5 mV from its running voltage, and the output stage then drifted for 100 us.
+* swing. Without it, Cab kept the swing's instantaneous value when xss opened, 4 to
+* 6 mV from its running voltage, and drifted back for tens of us.
 xss gn settle nsettle vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 0.6 to 2.9 kOhm on, a few fF and pA on gn when off
 xrs nsettle nrep vss rppd w=0.5u l=19.2u                                                   $ 10 kOhm, since the replica node adds about 15 kOhm
 xmute inn settle fb vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u  $ 0.3 to 1.6 kOhm against Rf, 0.6 to 3 % of the signal left at the output
