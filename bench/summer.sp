@@ -1,6 +1,7 @@
 summer bench: counter, square drivers and summer array into both ladders
 
 .include $ROOT/trim/codes.sp
+.include $ROOT/bench/reset_ramp.sp
 
 * SUPPLIES
 vsupply vdd_ext 0 {vdd}
@@ -14,17 +15,7 @@ creference vref 0 100n
 vclock clk_ext 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 rclock clk_ext clk 50
 vhalf half 0 {vdd/2}  $ clock threshold for the delay measurement
-* The reset ramp has a corner every 50 ps, each a breakpoint, so the steps stay short
-* while the flops leave reset. A single 0.25 ns step across that switching made Newton
-* run off in the compiled MOS model, and no smaller step recovered.
-vreset reset_source 0 pwl(0 0 37.5n 0
-+ 37.55n {vdd*0.05} 37.60n {vdd*0.10} 37.65n {vdd*0.15} 37.70n {vdd*0.20} 37.75n {vdd*0.25}
-+ 37.80n {vdd*0.30} 37.85n {vdd*0.35} 37.90n {vdd*0.40} 37.95n {vdd*0.45} 38.00n {vdd*0.50}
-+ 38.05n {vdd*0.55} 38.10n {vdd*0.60} 38.15n {vdd*0.65} 38.20n {vdd*0.70} 38.25n {vdd*0.75}
-+ 38.30n {vdd*0.80} 38.35n {vdd*0.85} 38.40n {vdd*0.90} 38.45n {vdd*0.95} 38.50n {vdd}
-+ 38.55n {vdd} 38.60n {vdd} 38.65n {vdd} 38.70n {vdd} 38.75n {vdd}
-+ 38.80n {vdd} 38.85n {vdd} 38.90n {vdd} 38.95n {vdd} 39.00n {vdd})
-rreset reset_source rst_n 1k  $ reset pad driver
+xreset rst_n reset_ramp release=37.5n  $ through a 1 kOhm pad driver
 
 * TRIM CODE
 vtrim0 trim0 0 {vdd*trim_bit0}

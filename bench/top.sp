@@ -10,7 +10,7 @@ alterparam vac_q = $&vac_q_op
 reset
 
 * The reset is released at 75 ns and the settle window closes 16 clocks later, near
-* 1.03 us. The 2 analysed periods start 0.55 us after that, at 1.575 us.
+* 1.02 us. The 2 analysed periods start 0.55 us after that, at 1.575 us.
 save out_i out_q vdd_src vref_src vvdd#branch vvref#branch xdut.xamp_i.gn xdut.xamp_q.gn xdut.settle
 
 * Hold the step at 0.25 ns. With longer steps the kit's flops stop the run with

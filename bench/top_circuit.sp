@@ -1,5 +1,6 @@
 .include $ROOT/netlist/denharm.sp
 .include $ROOT/trim/codes.sp
+.include $ROOT/bench/reset_ramp.sp
 
 * SOLVER
 * trtol=1 lets the step control see a flop start to switch and cut the step before
@@ -7,9 +8,9 @@
 * stopped at a clock edge (2.677 us).
 .option method=gear klu reltol=1e-3 gminsteps=0 trtol=1
 
-* The operating point is the counter's reset state, which puts the pins away from
-* vcm. The 100 nF capacitors are started at vcm through .ic on their far plates,
-* set from a first operating point, because charging them through the load takes ms.
+* The operating point is the counter's reset state, with the amplifiers muted near
+* vcm. The 100 nF capacitors are charged to vcm through .ic on their far plates, set
+* from a first operating point, because charging them through the load takes ms.
 .param vac_i = 0
 .param vac_q = 0
 .ic v(ac_i)={vac_i} v(ac_q)={vac_q}
@@ -25,16 +26,7 @@ cvref vref 0 100n
 * CLOCK AND RESET
 vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
 rclk clk_src clk 50
-* The reset ramp has a corner every 50 ps, each a breakpoint, so the steps stay short
-* while the flops leave reset (design notes, "Seeds that stopped at the reset release").
-vrst rst_src 0 pwl(0 0 75n 0
-+ 75.05n {vdd*0.05} 75.10n {vdd*0.10} 75.15n {vdd*0.15} 75.20n {vdd*0.20} 75.25n {vdd*0.25}
-+ 75.30n {vdd*0.30} 75.35n {vdd*0.35} 75.40n {vdd*0.40} 75.45n {vdd*0.45} 75.50n {vdd*0.50}
-+ 75.55n {vdd*0.55} 75.60n {vdd*0.60} 75.65n {vdd*0.65} 75.70n {vdd*0.70} 75.75n {vdd*0.75}
-+ 75.80n {vdd*0.80} 75.85n {vdd*0.85} 75.90n {vdd*0.90} 75.95n {vdd*0.95} 76.00n {vdd}
-+ 76.05n {vdd} 76.10n {vdd} 76.15n {vdd} 76.20n {vdd} 76.25n {vdd}
-+ 76.30n {vdd} 76.35n {vdd} 76.40n {vdd} 76.45n {vdd} 76.50n {vdd})
-rrst rst_src rst_n 1k
+xrst rst_n reset_ramp release=75n
 
 * TRIM CODE OF THIS PROCESS CORNER
 vtrim0 trim0 0 {vdd*trim_bit0}
