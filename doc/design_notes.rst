@@ -307,7 +307,9 @@ Top run stopped at a clock edge at ff_hot
   with THD of -66.6 and -66.9 dBc. At tt the figures moved by at most 0.1 dB. It costs
   CPU: 650 to 670 s for a top run against about 370 s, with two runs at once. Larger
   steps do not win it back, because with ``trtol=1`` and a limit of 0.5 or 1 ns the top
-  runs stopped at 0.96 to 2.33 us. The top bench now sets ``trtol=1`` and keeps the
+  runs stopped at 0.96 to 2.33 us. A clock source with a corner every 50 ps through
+  each edge, as on the reset, was stopped by hand after 5 minutes of a summer run that
+  takes 3.2 minutes without it, and was dropped. The top bench now sets ``trtol=1`` and keeps the
   0.25 ns limit. The summer bench keeps the default, since none of its 60 seeds in
   two clean-clone runs stopped at a clock edge.
 

@@ -53,7 +53,7 @@ clean-clone `.ci/run` of 2026-12-23 (`signoff run signoff/denharm.toml`).
 | HD2 at the pins (stretch at tt) | at most -65 dBc | -68.7, -67.9 dBc | -67.2, -66.4 dBc | -67.9, -67.7 dBc | extracted summer, CI |
 | power from vdd and vref | at most 0.72 mW at tt | 0.379 mW | 0.261 mW | 0.644 mW | extracted summer, CI |
 | HD3 at the sums, 30 seeds at tt | at most -50 dBc | -71.3 dBc worst (I, seed 18) | | | extracted, CI |
-| odd harmonics H3 to H13 at the sums | none | -71.5 dBc worst (H5, I) | | | extracted, `signoff sim ... summer --corner tt --samples 0` |
+| odd harmonics H3 to H13 at the sums | none | -71.5 dBc worst (H5, I) | | | extracted, `signoff sim signoff/denharm.toml summer --corner tt --samples 0` of 2026-12-23 |
 | HD3 of the drawn array alone | at most -50 dBc | -76.3 dBc | -75.8 dBc | -76.7 dBc | extracted, `signoff run signoff/summer_array.toml` |
 | filter corner, trimmed | 2.3 to 2.7 MHz | 2.479 MHz (code 7) | 2.546 MHz (code 1) | 2.471 MHz (code 14) | extracted summer, CI |
 | amplifier phase margin | at least 60 degrees | 106.4 degrees | 103.6 degrees | 111.2 degrees | extracted summer, CI |
