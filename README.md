@@ -73,10 +73,12 @@ on the way in `doc/design_notes.rst`, and the review findings with their fixes i
 
 The clean-clone `.ci/run` of 2026-12-23 exited 0. It gave SIGNOFF OPEN for denharm, where
 only the rows and parts of `signoff/pending` fail, and SIGNOFF PASS for summer_array.
-Every binding row was met at every corner and seed. It took 208 core-minutes of CPU and
-27.5 minutes on 8 cores, above the 180 core-minutes that keep CI within its time on a
-2-core machine. The 11 top runs took 112 minutes and the 30 summer seeds 90 minutes
-(summed run times), and `signoff/pending` lists the overrun.
+Every binding row was met at every corner and seed. On the final tree (commit 9c1861b) it
+took 234 core-minutes of CPU and 30.6 minutes on 8 cores. The run before, on commit
+9ca8974 with the same figures, took 208 core-minutes and 27.5 minutes. Both are above the
+180 core-minutes that keep CI within its time on a 2-core machine. The 11 top runs took
+112 to 119 minutes and the 30 summer seeds 90 to 110 minutes (summed run times), and
+`signoff/pending` lists the overrun.
 
 The rows that are not met and the parts that are not built yet are in `signoff/pending`.
 
