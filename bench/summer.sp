@@ -17,6 +17,18 @@ rclock clk_ext clk 50
 vhalf half 0 {vdd/2}  $ clock threshold for the delay measurement
 xreset rst_n reset_ramp release=37.5n  $ through a 1 kOhm pad driver
 
+* STEP SCHEDULE
+* The kit's flops stop the run with 'timestep too small' unless the step stays short
+* while they switch, 0.3 to 1.8 ns after each clock edge. These unconnected sources put
+* a breakpoint every 0.25 ns from 0.25 ns before to 2.5 ns after every edge, which holds
+* the step there under 0.14 ns, so the step limit can be 2 ns between edges.
+vstep_early step_early 0 pulse(0 1 31n 0.25n 0.25n 0.25n 31.25n)
+rstep_early step_early 0 1k
+vstep_middle step_middle 0 pulse(0 1 32n 0.25n 0.25n 0.25n 31.25n)
+rstep_middle step_middle 0 1k
+vstep_late step_late 0 pulse(0 1 33n 0.25n 0.25n 0.25n 31.25n)
+rstep_late step_late 0 1k
+
 * TRIM CODE
 vtrim0 trim0 0 {vdd*trim_bit0}
 vtrim1 trim1 0 {vdd*trim_bit1}
@@ -50,9 +62,7 @@ save v(clk) v(half) v(sum_i) v(sum_q)
 + v(tap_q0) v(tap_q1) v(tap_q2) v(tap_q3) v(tap_q4) v(tap_q5) v(tap_q6)
 + v(vref_ext) v(vdd_ext) i(vreference) i(vsupply)
 
-* Hold the step at 0.25 ns. With longer steps the run stops at a clock edge with
-* 'timestep too small' (seen at 0.5 ns and at the default step).
-tran 1n 1.54u 0.49u 0.25n
+tran 1n 1.54u 0.49u 2n
 
 * TAP DELAYS
 * Every tap edge is taken modulo the clock period from one clock edge, rising and falling.

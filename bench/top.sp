@@ -13,10 +13,8 @@ reset
 * 1.02 us. The 2 analysed periods start 0.55 us after that, at 1.575 us.
 save out_i out_q vdd_src vref_src vvdd#branch vvref#branch xdut.xamp_i.gn xdut.xamp_q.gn xdut.settle
 
-* Hold the step at 0.25 ns. With longer steps the kit's flops stop the run with
-* 'timestep too small' at a clock edge (design notes, Benches, Transient stops at
-* clock edges).
-tran 0.25n 3.575u 0 0.25n
+* The step schedule in top_circuit.sp keeps the step short at the clock edges.
+tran 0.25n 3.575u 0 2n
 
 * SETTLE WINDOW END
 meas tran settle_end when v(xdut.settle)=0.5 fall=1

@@ -3,10 +3,7 @@
 .include $ROOT/bench/reset_ramp.sp
 
 * SOLVER
-* trtol=1 lets the step control see a flop start to switch and cut the step before
-* Newton runs off in the compiled MOS model. With the default of 7 the ff_hot run
-* stopped at a clock edge (2.677 us).
-.option method=gear klu reltol=1e-3 gminsteps=0 trtol=1
+.option method=gear klu reltol=1e-3 gminsteps=0
 
 * The operating point is the counter's reset state, with the amplifiers muted near
 * vcm. The 100 nF capacitors are charged to vcm through .ic on their far plates, set
@@ -27,6 +24,18 @@ cvref vref 0 100n
 vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
 rclk clk_src clk 50
 xrst rst_n reset_ramp release=75n
+
+* STEP SCHEDULE
+* The kit's flops stop the run with 'timestep too small' unless the step stays short
+* while they switch, 0.3 to 1.8 ns after each clock edge. These unconnected sources put
+* a breakpoint every 0.25 ns from 0.25 ns before to 2.5 ns after every edge, which holds
+* the step there under 0.14 ns, so the step limit can be 2 ns between edges.
+vstep_early step_early 0 pulse(0 1 19.75n 0.25n 0.25n 0.25n 31.25n)
+rstep_early step_early 0 1k
+vstep_middle step_middle 0 pulse(0 1 20.75n 0.25n 0.25n 0.25n 31.25n)
+rstep_middle step_middle 0 1k
+vstep_late step_late 0 pulse(0 1 21.75n 0.25n 0.25n 0.25n 31.25n)
+rstep_late step_late 0 1k
 
 * TRIM CODE OF THIS PROCESS CORNER
 vtrim0 trim0 0 {vdd*trim_bit0}

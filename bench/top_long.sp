@@ -12,7 +12,7 @@ reset
 * The first window is the top bench's, 1.575 to 3.575 us. The second ends 42 us later,
 * 5.2 of the 8 us closed-loop time constants of Cab with rhigh at tt.
 save out_i out_q xdut.xamp_i.gn xdut.xamp_q.gn
-tran 0.25n 45.575u 0 0.25n
+tran 0.25n 45.575u 0 2n
 
 * NMOS GATE AVERAGE IN BOTH WINDOWS
 meas tran gate_i_early avg v(xdut.xamp_i.gn) from=1.575u to=3.575u

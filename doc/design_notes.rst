@@ -181,8 +181,9 @@ Transient stops at clock edges
   vntol up to 1e-4, abstol 1e-10, itl4 100, rshunt, gmin 1e-10, a larger pivot
   threshold and 1 nF of decoupling. Holding the step at 0.25 ns let the summer bench
   and the top bench finish at tt (top: 5 min 14 s of CPU for 3.2 us, ``signoff sim
-  signoff/denharm.toml top --corner tt --samples 0``). We keep the 0.25 ns limit in
-  every bench with the flops, keep the records short (the top bench now analyses the
+  signoff/denharm.toml top --corner tt --samples 0``). We kept the 0.25 ns limit in
+  every bench with the flops (now only at the clock edges, see "CI over its CPU
+  budget"), keep the records short (the top bench now analyses the
   2 periods after the settle window, 1.575 to 3.575 us, in 6 min of CPU at tt, and the
   summer bench analyses 1), and list every run that still stops in
   ``signoff/pending``. How one such step ends a run is in "Seeds that stopped at the
@@ -309,9 +310,32 @@ Top run stopped at a clock edge at ff_hot
   steps do not win it back, because with ``trtol=1`` and a limit of 0.5 or 1 ns the top
   runs stopped at 0.96 to 2.33 us. A clock source with a corner every 50 ps through
   each edge, as on the reset, was stopped by hand after 5 minutes of a summer run that
-  takes 3.2 minutes without it, and was dropped. The top bench now sets ``trtol=1`` and keeps the
-  0.25 ns limit. The summer bench keeps the default, since none of its 60 seeds in
-  two clean-clone runs stopped at a clock edge.
+  takes 3.2 minutes without it, and was dropped. The top bench set ``trtol=1`` and kept
+  the 0.25 ns limit until the step schedule of the next entry replaced both.
+
+CI over its CPU budget
+  The clean-clone runs of 2026-12-23 took 208 and 234 core-minutes against 180, nearly
+  all of it in the 11 top runs (112 to 119 minutes) and the 30 summer seeds (90 to 110).
+  ngspice's statistics (``rusage all``) for the first 0.8 us of the top bench at tt gave
+  5106 time points and 13493 iterations, with three quarters of the CPU in device
+  evaluation. A copy with the schematic array in place of the extracted one took 21 %
+  less, so the transistors dominate. The 0.25 ns limit alone set 250 of the 400 points
+  in each clock period. A run that saved every node showed that no node of the counter
+  or the drivers moves faster than 0.1 V/ns outside 0 to 1.8 ns after each clock edge.
+
+  The benches with flops now place a breakpoint every 0.25 ns from 0.25 ns before to
+  2.5 ns after every clock edge, from three pulse sources that connect to nothing else,
+  and limit the step to 2 ns. ngspice starts the step after a breakpoint at a tenth of
+  the spacing, so through the switching the step stays below 0.14 ns, half the old
+  limit, and the top bench is back at the default trtol. The same 0.8 us took 7009
+  iterations and 72 s against 128 s, with four runs at once. The whole top bench at tt,
+  ss_cold and ff_hot moved THD by at most 0.11 dB and H2, H3 and H5 by at most 0.12 dB,
+  while harmonics below -95 dBc moved by up to 3 dB (H4 of Q at ss_cold, -107.0 to
+  -103.9 dBc). The summer bench at tt moved by at most 0.4 dB (HD3 of I from -74.8 to
+  -75.1 dBc). A summer run to 2.54 us, with breakpoints every 0.5 ns, showed that its
+  window agrees within 0.25 dB with windows up to 1 us later, and that a window
+  starting 0.25 us after the reset release is off by 7.6 dB, so the record keeps its
+  length.
 
 Loop-gain operating point at ss_cold
   The amp_loop bench recomputes the operating point for each of its four AC runs. At
