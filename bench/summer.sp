@@ -2,6 +2,7 @@ summer bench: counter, square drivers and summer array into both ladders
 
 .include $ROOT/trim/codes.sp
 .include $ROOT/bench/reset_ramp.sp
+.include $ROOT/bench/step_schedule.sp
 
 * SUPPLIES
 vsupply vdd_ext 0 {vdd}
@@ -17,17 +18,7 @@ rclock clk_ext clk 50
 vhalf half 0 {vdd/2}  $ clock threshold for the delay measurement
 xreset rst_n reset_ramp release=37.5n  $ through a 1 kOhm pad driver
 
-* STEP SCHEDULE
-* The kit's flops stop the run with 'timestep too small' unless the step stays short
-* while they switch, 0.3 to 1.8 ns after each clock edge. These unconnected sources put
-* a breakpoint every 0.25 ns from 0.25 ns before to 2.5 ns after every edge, which holds
-* the step there under 0.14 ns, so the step limit can be 2 ns between edges.
-vstep_early step_early 0 pulse(0 1 31n 0.25n 0.25n 0.25n 31.25n)
-rstep_early step_early 0 1k
-vstep_middle step_middle 0 pulse(0 1 32n 0.25n 0.25n 0.25n 31.25n)
-rstep_middle step_middle 0 1k
-vstep_late step_late 0 pulse(0 1 33n 0.25n 0.25n 0.25n 31.25n)
-rstep_late step_late 0 1k
+xsteps 0 step_schedule edge=31.25n  $ breakpoints through every clock edge
 
 * TRIM CODE
 vtrim0 trim0 0 {vdd*trim_bit0}

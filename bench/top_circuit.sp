@@ -1,6 +1,7 @@
 .include $ROOT/netlist/denharm.sp
 .include $ROOT/trim/codes.sp
 .include $ROOT/bench/reset_ramp.sp
+.include $ROOT/bench/step_schedule.sp
 
 * SOLVER
 .option method=gear klu reltol=1e-3 gminsteps=0
@@ -25,17 +26,7 @@ vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
 rclk clk_src clk 50
 xrst rst_n reset_ramp release=75n
 
-* STEP SCHEDULE
-* The kit's flops stop the run with 'timestep too small' unless the step stays short
-* while they switch, 0.3 to 1.8 ns after each clock edge. These unconnected sources put
-* a breakpoint every 0.25 ns from 0.25 ns before to 2.5 ns after every edge, which holds
-* the step there under 0.14 ns, so the step limit can be 2 ns between edges.
-vstep_early step_early 0 pulse(0 1 19.75n 0.25n 0.25n 0.25n 31.25n)
-rstep_early step_early 0 1k
-vstep_middle step_middle 0 pulse(0 1 20.75n 0.25n 0.25n 0.25n 31.25n)
-rstep_middle step_middle 0 1k
-vstep_late step_late 0 pulse(0 1 21.75n 0.25n 0.25n 0.25n 31.25n)
-rstep_late step_late 0 1k
+xsteps 0 step_schedule edge=20n  $ breakpoints through every clock edge
 
 * TRIM CODE OF THIS PROCESS CORNER
 vtrim0 trim0 0 {vdd*trim_bit0}

@@ -324,8 +324,8 @@ CI over its CPU budget
   or the drivers moves faster than 0.1 V/ns outside 0 to 1.8 ns after each clock edge.
 
   The benches with flops now place a breakpoint every 0.25 ns from 0.25 ns before to
-  2.5 ns after every clock edge, from three pulse sources that connect to nothing else,
-  and limit the step to 2 ns. ngspice starts the step after a breakpoint at a tenth of
+  2.5 ns after every clock edge, from three pulse sources that connect to nothing else
+  (``bench/step_schedule.sp``), and limit the step to 2 ns. ngspice starts the step after a breakpoint at a tenth of
   the spacing, so through the switching the step stays below 0.14 ns, half the old
   limit, and the top bench is back at the default trtol. The same 0.8 us took 7009
   iterations and 72 s against 128 s, with four runs at once. The whole top bench at tt,
