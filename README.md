@@ -45,15 +45,15 @@ clean-clone `.ci/run` of 2026-12-23 (`signoff run signoff/denharm.toml`).
 
 | figure | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
-| THD H2 to H13, I pin | at most -50 dBc | -67.4 dBc | -66.5 dBc | -66.6 dBc | extracted summer, CI |
-| THD H2 to H13, Q pin | at most -50 dBc | -67.3 dBc | -65.9 dBc | -66.9 dBc | extracted summer, CI |
-| fundamental, I and Q pins | 180 to 220 mV | 203.5, 203.7 mV | 200.9, 201.3 mV | 205.3, 205.4 mV | extracted summer, CI |
+| THD H2 to H13, I pin | at most -50 dBc | -67.4 dBc | -66.4 dBc | -66.6 dBc | extracted summer, CI |
+| THD H2 to H13, Q pin | at most -50 dBc | -67.4 dBc | -66.0 dBc | -66.9 dBc | extracted summer, CI |
+| fundamental, I and Q pins | 180 to 220 mV | 203.5, 203.7 mV | 200.9, 201.3 mV | 205.3, 205.5 mV | extracted summer, CI |
 | I/Q phase error | within 1 degree | -0.08 degree | -0.09 degree | -0.06 degree | extracted summer, CI |
 | I/Q phase error, 8 seeds at tt | within 1 degree | -0.41 degree worst (seed 5) | | | extracted summer, CI |
-| HD2 at the pins (stretch at tt) | at most -65 dBc | -68.7, -67.9 dBc | -67.2, -66.4 dBc | -67.9, -67.7 dBc | extracted summer, CI |
-| power from vdd and vref | at most 0.72 mW at tt | 0.379 mW | 0.261 mW | 0.644 mW | extracted summer, CI |
+| HD2 at the pins (stretch at tt) | at most -65 dBc | -68.6, -68.0 dBc | -67.1, -66.5 dBc | -67.9, -67.7 dBc | extracted summer, CI |
+| power from vdd and vref | at most 0.72 mW at tt | 0.379 mW | 0.262 mW | 0.644 mW | extracted summer, CI |
 | HD3 at the sums, 30 seeds at tt | at most -50 dBc | -71.3 dBc worst (I, seed 18) | | | extracted, CI |
-| odd harmonics H3 to H13 at the sums | none | -71.5 dBc worst (H5, I) | | | extracted, `signoff sim signoff/denharm.toml summer --corner tt --samples 0` of 2026-12-23 |
+| odd harmonics H3 to H13 at the sums | none | -71.4 dBc worst (H5, I) | | | extracted, `signoff sim signoff/denharm.toml summer --corner tt --samples 0` of 2026-12-23 |
 | HD3 of the drawn array alone | at most -50 dBc | -76.3 dBc | -75.8 dBc | -76.7 dBc | extracted, `signoff run signoff/summer_array.toml` |
 | filter corner, trimmed | 2.3 to 2.7 MHz | 2.479 MHz (code 7) | 2.546 MHz (code 1) | 2.471 MHz (code 14) | extracted summer, CI |
 | amplifier phase margin | at least 60 degrees | 106.4 degrees | 103.6 degrees | 111.2 degrees | extracted summer, CI |
@@ -71,14 +71,13 @@ closes before the bias is up. The crossings are in `doc/crossings.rst`, the fail
 on the way in `doc/design_notes.rst`, and the review findings with their fixes in
 `doc/design_review.rst`.
 
-The clean-clone `.ci/run` of 2026-12-23 exited 0. It gave SIGNOFF OPEN for denharm, where
-only the rows and parts of `signoff/pending` fail, and SIGNOFF PASS for summer_array.
-Every binding row was met at every corner and seed. On the final tree (commit 9c1861b) it
-took 234 core-minutes of CPU and 30.6 minutes on 8 cores. The run before, on commit
-9ca8974 with the same figures, took 208 core-minutes and 27.5 minutes. Both are above the
-180 core-minutes that keep CI within its time on a 2-core machine. The 11 top runs took
-112 to 119 minutes and the 30 summer seeds 90 to 110 minutes (summed run times), and
-`signoff/pending` lists the overrun.
+The clean-clone `.ci/run` of 2026-12-23 on commit 2d0977c, with an empty HOME, exited 0.
+It gave SIGNOFF OPEN for denharm, where only the rows and parts of `signoff/pending`
+fail, and SIGNOFF PASS for summer_array. Every binding row was met at every corner and
+seed. It took 131.6 core-minutes of CPU and 22.6 minutes on 8 cores, against 180
+core-minutes and 30 minutes, while the long run and two 6.6 us top runs shared the
+machine. The 11 top runs took 70 minutes and the 30 summer seeds 88 minutes (summed run
+times).
 
 The rows that are not met and the parts that are not built yet are in `signoff/pending`.
 
