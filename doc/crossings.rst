@@ -47,7 +47,13 @@ bench searches its own code at each crossing.
 Every row was met at every crossing, and no bench stopped. The summer array is the
 extracted one, and every other block is schematic (``signoff sim build/crossings.toml
 BENCH --corner CROSSING --samples 0``, run through ``make -j3 crossings`` on 2026-12-23
-with the mute switch and the 530 kOhm rhigh in the amplifier).
+with the mute switch and the 530 kOhm rhigh in the amplifier). The summer bench was run
+again at the four crossings after its deck took the clock-edge breakpoints of
+``bench/step_schedule.sp`` (the same command, on 2026-12-23 with the decks of commit
+230bf82), and its rows below are from that run. HD3 of sum_i at ss_cold_high_supply
+moved from -75.9 to -74.5 dBc. The new deck with the old 0.25 ns step limit gave
+-74.7 dBc and with reltol 1e-4 -74.7 dBc, so the breakpoints at the edges, not the
+longer steps between them, account for the move.
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -58,20 +64,20 @@ with the mute switch and the 530 kOhm rhigh in the amplifier).
      - ss_fast_passives
      - ff_slow_passives
    * - summer, HD3 of sum_i and sum_q (at most -50 dBc)
-     - -75.9, -77.2 dBc
-     - -76.5, -77.5 dBc
-     - -75.8, -77.7 dBc
-     - -76.6, -76.9 dBc
+     - -74.5, -78.4 dBc
+     - -75.4, -78.4 dBc
+     - -74.8, -78.3 dBc
+     - -74.9, -78.4 dBc
    * - summer, H5 of sum_i and sum_q
-     - -71.3, -73.7 dBc
-     - -71.5, -73.6 dBc
-     - -71.5, -73.6 dBc
-     - -71.4, -73.9 dBc
+     - -71.3, -72.9 dBc
+     - -71.6, -73.0 dBc
+     - -71.5, -73.0 dBc
+     - -71.3, -73.0 dBc
    * - summer, tap skew
-     - 76.7 ps
-     - 61.6 ps
-     - 76.6 ps
-     - 30.0 ps
+     - 77.6 ps
+     - 62.0 ps
+     - 70.0 ps
+     - 29.6 ps
    * - filter, trimmed corner I and Q (2.3 to 2.7 MHz)
      - 2.536, 2.534 MHz, code 1
      - 2.473, 2.472 MHz, code 14

@@ -231,10 +231,35 @@ Top window not settled after the settle switch
   0.8 dB. H6 of Q moved from -104.7 to -106.2 dBc, 1.5 dB. The change phasors of Q fall
   as 1/n from -102.1 dBc (H2), so a drift of about a microvolt at the Q pin is still
   leaking into that window. The gate averages moved by -0.59 mV (I) and +0.06 mV (Q).
-  This run used the deck with the reset released at 200 ns and the default trtol. The
-  top bench now releases it at 75 ns, two clock periods earlier with the window moved
-  by the same amount, and sets trtol=1, which moved the tt figures by at most 0.1 dB. The row stands in ``signoff/pending`` with H6 of Q. It is the second of three
-  attempts.
+  This run used the deck with the reset released at 200 ns.
+
+  The third long run used the final deck (reset released at 75 ns, the step schedule
+  of "CI over its CPU budget", commit 2d0977c) with the same command, and took 69
+  minutes while other runs shared the machine. H2 to H7 of the I pin agree within
+  0.43 dB and those of the Q pin within 0.85 dB, except H6 of Q, which moved from
+  -105.5 to -106.9 dBc (1.37 dB, change phasor -111.9 dBc). The gate averages moved by
+  -0.58 mV (I) and +0.08 mV (Q). The drift is in the load, not in the amplifier:
+
+  - The period averages of the Q pin fall by 72 uV over the record, 28 uV of it in the
+    first 4 us, with a time constant of 8.1 us. That is the tissue model's 4.7 nF
+    through 11 kOhm in parallel with 2 kOhm. The I pin falls by 10 uV with the same
+    time constant.
+  - Two top runs to 6.575 us that saved the load nodes showed the amplifier's own
+    output, ahead of the 1 kOhm series resistor, holding within 1.5 uV from 1.6 to
+    6.6 us. Over the same time the body node of the Q load fell from 0.78 to 0.46 mV
+    and that of the I load from 0.11 to 0.05 mV, and the change of the load current
+    through the series resistor is the drift of the pin.
+  - The offset is left on the 4.7 nF when the swing starts at the end of the settle
+    window. A sine that starts at phase phi leaves a DC offset of cos phi times the
+    node's own swing (0.62 mV peak here) on an RC node whose corner (20 kHz) lies far
+    below 1 MHz. The Q pin starts near its peak phase and the I pin near zero.
+  - A mute switch four times wider (16 um), which lowers the pins' offset in reset,
+    cut the drift of the Q pin by a quarter only, and we did not keep it.
+
+  Meeting 1 dB at H6 of Q would take a swing that builds up over several periods (a soft
+  start, which changes the architecture) or a window tens of us later, which CI cannot
+  afford. The row stays in ``signoff/pending`` with its best figure, 1.37 dB, after
+  these three attempts.
 
 Bench time-outs with the extracted array
   In the first clean-clone run with the drawn array, the filter bench (30 minute limit)
@@ -321,21 +346,27 @@ CI over its CPU budget
   evaluation. A copy with the schematic array in place of the extracted one took 21 %
   less, so the transistors dominate. The 0.25 ns limit alone set 250 of the 400 points
   in each clock period. A run that saved every node showed that no node of the counter
-  or the drivers moves faster than 0.1 V/ns outside 0 to 1.8 ns after each clock edge.
+  or the drivers moves faster than 0.1 V/ns outside 0 to 1.8 ns after each clock edge,
+  and a second such run at ss_cold found 2.25 ns.
 
   The benches with flops now place a breakpoint every 0.25 ns from 0.25 ns before to
   2.5 ns after every clock edge, from three pulse sources that connect to nothing else
-  (``bench/step_schedule.sp``), and limit the step to 2 ns. ngspice starts the step after a breakpoint at a tenth of
-  the spacing, so through the switching the step stays below 0.14 ns, half the old
-  limit, and the top bench is back at the default trtol. The same 0.8 us took 7009
-  iterations and 72 s against 128 s, with four runs at once. The whole top bench at tt,
-  ss_cold and ff_hot moved THD by at most 0.11 dB and H2, H3 and H5 by at most 0.12 dB,
-  while harmonics below -95 dBc moved by up to 3 dB (H4 of Q at ss_cold, -107.0 to
-  -103.9 dBc). The summer bench at tt moved by at most 0.4 dB (HD3 of I from -74.8 to
-  -75.1 dBc). A summer run to 2.54 us, with breakpoints every 0.5 ns, showed that its
-  window agrees within 0.25 dB with windows up to 1 us later, and that a window
-  starting 0.25 us after the reset release is off by 7.6 dB, so the record keeps its
-  length.
+  (``bench/step_schedule.sp``), and limit the step to 2 ns. ngspice starts the step
+  after a breakpoint at a tenth of the spacing, so through the switching the step
+  stays below 0.14 ns, half the old limit, and the top bench is back at the default
+  trtol. The same 0.8 us took 7009 iterations and 72 s against 128 s, with four runs
+  at once. The whole top bench at tt, ss_cold and ff_hot moved THD by at most 0.11 dB
+  and H2, H3 and H5 by at most 0.12 dB, while harmonics below -95 dBc moved by up to 3
+  dB (H4 of Q at ss_cold, -107.0 to -103.9 dBc). The summer bench at tt moved by at
+  most 0.4 dB (HD3 of I from -74.8 to -75.1 dBc). A summer run to 2.54 us, with
+  breakpoints every 0.5 ns, showed that its window agrees within 0.25 dB with windows
+  up to 1 us later, and that a window starting 0.25 us after the reset release is off
+  by 7.6 dB, so the record keeps its length. At the ss_cold_high_supply crossing HD3
+  of sum_i moved by 1.4 dB, and the new deck with the old 0.25 ns limit or with reltol
+  1e-4 stays within 0.2 dB of the new figure (``doc/crossings.rst``), so the
+  breakpoints at the edges account for the move. The two clean-clone runs with the
+  schedule took 131.6 and 146.0 core-minutes and 22.6 and 22.4 minutes, with the same
+  figures.
 
 Loop-gain operating point at ss_cold
   The amp_loop bench recomputes the operating point for each of its four AC runs. At

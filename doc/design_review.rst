@@ -111,9 +111,10 @@ findings 11 to 15 name their own run.
        1.575 to 3.575 us, 0.55 us after the 16-clock settle window; one long run with a
        second window 42 us later
      - top (settle_gate_drift_mv), the long run in the design notes
-     - not met: H2 to H7 of both pins agree within 0.8 dB between the windows except
-       H6 of Q (-104.7 against -106.2 dBc); gate averages moved by -0.59 and +0.06 mV
-       (long run, tt, extracted summer, 2026-12-23); listed in the pending list
+     - not met: H2 to H7 of both pins agree within 0.85 dB between the windows except
+       H6 of Q (-105.5 against -106.9 dBc), because the tissue model's 4.7 nF holds an
+       offset from the start of the swing that decays with 8.1 us (third long run, tt,
+       extracted summer, 2026-12-23); listed in the pending list after three attempts
    * - 13
      - After a 1 us ramp the output stage shoots through to 574 uA and its current
        settles in 70 to 116 us

@@ -63,21 +63,25 @@ clean-clone `.ci/run` of 2026-12-23 (`signoff run signoff/denharm.toml`).
 | counter bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | | | RTL, CI |
 
 The top bench analyses 1.575 to 3.575 us, 0.55 us after the settle window closes. The
-long run (`make long-run`, tt, extracted summer) compared the same window, then at 1.7
-to 3.7 us with the reset released 125 ns later, with one 42 us later. Every harmonic H2 to H7 of the I pin agrees within 0.3 dB, and of the Q pin within
-0.8 dB, except H6 of Q (-104.7 against -106.2 dBc), so `signoff/pending` keeps the item.
+long run (`make long-run`, tt, extracted summer, 2026-12-23) compared that window with
+one 42 us later. Every harmonic H2 to H7 of the I pin agrees within 0.43 dB, and of the
+Q pin within 0.85 dB, except H6 of Q (-105.5 against -106.9 dBc). The drift behind it
+is in the tissue model, whose 4.7 nF keeps an offset from the start of the swing and
+moves the Q pin by 72 uV with 8.1 us, so `signoff/pending` keeps the item after three
+attempts.
 The settling after a 1 us ramp misses its 5 us aim at ss_cold, because the settle window
 closes before the bias is up. The crossings are in `doc/crossings.rst`, the failures met
 on the way in `doc/design_notes.rst`, and the review findings with their fixes in
 `doc/design_review.rst`.
 
-The clean-clone `.ci/run` of 2026-12-23 on commit 2d0977c, with an empty HOME, exited 0.
+The clean-clone `.ci/run` of 2026-12-23 on commit 230bf82, with an empty HOME, exited 0.
 It gave SIGNOFF OPEN for denharm, where only the rows and parts of `signoff/pending`
 fail, and SIGNOFF PASS for summer_array. Every binding row was met at every corner and
-seed. It took 131.6 core-minutes of CPU and 22.6 minutes on 8 cores, against 180
-core-minutes and 30 minutes, while the long run and two 6.6 us top runs shared the
-machine. The 11 top runs took 70 minutes and the 30 summer seeds 88 minutes (summed run
-times).
+seed. It took 146.0 core-minutes of CPU and 22.4 minutes on 8 cores, against 180
+core-minutes and 30 minutes, while the long run shared the machine. The 11 top runs
+took 69 minutes and the 30 summer seeds 85 minutes (summed run times). The run before,
+on commit 2d0977c with the same figures, took 131.6 core-minutes and 22.6 minutes. The
+commits after 230bf82 change only documents, the pending list and one bench comment.
 
 The rows that are not met and the parts that are not built yet are in `signoff/pending`.
 
@@ -110,4 +114,4 @@ rewrites `trim/codes.sp`. `.ci/run` installs what CI needs and calls `make test`
 | `make pex` | the summer bench at tt on the extracted array |
 | `make picture` | redraws `doc/summer_array.png` |
 | `make -j5 crossings` | each block's shortest bench at the four crossings (outside CI) |
-| `make long-run` | the top bench at tt run on to a window 42 us later (outside CI, about 90 minutes) |
+| `make long-run` | the top bench at tt run on to a window 42 us later (outside CI, about 70 minutes) |
