@@ -75,7 +75,7 @@ $(BUILD)/crossings/%.log: FORCE
 FORCE:
 
 # LONG RECORD
-# The top bench at tt run on to a second window 82 us later, outside CI (about 2 hours).
+# The top bench at tt run on to a second window 42 us later, outside CI (about 70 minutes).
 long-run: counter
 	@mkdir -p $(BUILD)
 	cp scripts/long_run.toml $(BUILD)/long_run.toml
