@@ -74,14 +74,14 @@ closes before the bias is up. The crossings are in `doc/crossings.rst`, the fail
 on the way in `doc/design_notes.rst`, and the review findings with their fixes in
 `doc/design_review.rst`.
 
-The clean-clone `.ci/run` of 2026-12-23 on commit 230bf82, with an empty HOME, exited 0.
+The clean-clone `.ci/run` of 2026-12-23 on commit 6837313, with an empty HOME, exited 0.
 It gave SIGNOFF OPEN for denharm, where only the rows and parts of `signoff/pending`
 fail, and SIGNOFF PASS for summer_array. Every binding row was met at every corner and
-seed. It took 146.0 core-minutes of CPU and 22.4 minutes on 8 cores, against 180
-core-minutes and 30 minutes, while the long run shared the machine. The 11 top runs
-took 69 minutes and the 30 summer seeds 85 minutes (summed run times). The run before,
-on commit 2d0977c with the same figures, took 131.6 core-minutes and 22.6 minutes. The
-commits after 230bf82 change only documents, the pending list and one bench comment.
+seed. On an otherwise idle machine it took 126.4 core-minutes of CPU and 17.2 minutes on
+8 cores, against 180 core-minutes and 30 minutes. The 11 top runs took 60 minutes and the
+30 summer seeds 60 minutes (summed run times). Two earlier runs with the same figures,
+on commits 2d0977c and 230bf82 while the long run shared the machine, took 131.6 and
+146.0 core-minutes and 22.6 and 22.4 minutes.
 
 The rows that are not met and the parts that are not built yet are in `signoff/pending`.
 
