@@ -364,9 +364,10 @@ CI over its CPU budget
   by 7.6 dB, so the record keeps its length. At the ss_cold_high_supply crossing HD3
   of sum_i moved by 1.4 dB, and the new deck with the old 0.25 ns limit or with reltol
   1e-4 stays within 0.2 dB of the new figure (``doc/crossings.rst``), so the
-  breakpoints at the edges account for the move. The two clean-clone runs with the
-  schedule took 131.6 and 146.0 core-minutes and 22.6 and 22.4 minutes, with the same
-  figures.
+  breakpoints at the edges account for the move. Three clean-clone runs with the
+  schedule gave the same figures. With the long run sharing the machine they took 131.6
+  and 146.0 core-minutes (22.6 and 22.4 minutes), and on an otherwise idle machine 126.4
+  core-minutes (17.2 minutes).
 
 Loop-gain operating point at ss_cold
   The amp_loop bench recomputes the operating point for each of its four AC runs. At
