@@ -137,40 +137,60 @@ def summer_figures(time, i_signal, q_signal, periods=PERIODS):
     return figures
 
 
-SETTLE_HARMONICS = range(2, 8)
+SETTLE_HARMONICS = range(2, 14)
 
-# Levels below this are interpolation noise, so a shift between two of them means nothing.
-SETTLE_FLOOR_DBC = -120.0
+
+def change_dbc(before, after, n):
+    """The phasor that harmonic n gained or lost, in dB below the earlier fundamental."""
+    return 20.0 * math.log10(max(abs(after[n] - before[n]), 1e-30) / abs(before[1]))
 
 
 def settle_figures(time, i_signal, q_signal, periods=PERIODS, early_end=None, late_end=None):
-    """Harmonics H2 to H7 of both pins in an early and a late window, and the largest shift."""
+    """Harmonics H2 to H13 of both pins in an early and a late window, and the largest change."""
     if early_end is None or late_end is None:
         raise MeasureError("settle needs --early-end and --late-end")
     figures = {}
-    shift = 0.0
     for pin, signal in (("i", i_signal), ("q", q_signal)):
         early = harmonics(time, signal, periods=periods, end=early_end)
         late = harmonics(time, signal, periods=periods, end=late_end)
         for n in SETTLE_HARMONICS:
             figures[f"early_h{n}_{pin}_dbc"] = dbc(early, n)
             figures[f"late_h{n}_{pin}_dbc"] = dbc(late, n)
-            levels = [max(dbc(window, n), SETTLE_FLOOR_DBC) for window in (early, late)]
-            shift = max(shift, abs(levels[1] - levels[0]))
-            # the phasor that the harmonic gained or lost between the windows
-            figures[f"change_h{n}_{pin}_dbc"] = 20.0 * math.log10(
-                max(abs(late[n] - early[n]), 1e-30) / abs(early[1])
-            )
+            figures[f"change_h{n}_{pin}_dbc"] = change_dbc(early, late, n)
         figures[f"early_fund_{pin}_mv"] = abs(early[1]) * 1e3
         figures[f"late_fund_{pin}_mv"] = abs(late[1]) * 1e3
-    figures["harmonic_shift_db"] = shift
     figures["harmonic_change_dbc"] = max(
         value for name, value in figures.items() if name.startswith("change_")
     )
     return figures
 
 
-KINDS = {"top": top_figures, "summer": summer_figures, "settle": settle_figures}
+def compare_figures(reference, record):
+    """Change of a record's figures against a reference record.
+
+    Each argument is (time, i_signal, q_signal, periods, end). The harmonics H2 to H13
+    change as phasors, the fundamentals by their peak and the I/Q error in degrees.
+    """
+    figures = {}
+    spectra = []
+    for time, i_signal, q_signal, periods, end in (reference, record):
+        spectra.append([harmonics(time, s, periods=periods, end=end) for s in (i_signal, q_signal)])
+    for index, pin in enumerate(("i", "q")):
+        before, after = spectra[0][index], spectra[1][index]
+        for n in SETTLE_HARMONICS:
+            figures[f"change_h{n}_{pin}_dbc"] = change_dbc(before, after, n)
+        figures[f"fund_change_{pin}_mv"] = (abs(after[1]) - abs(before[1])) * 1e3
+    figures["iq_phase_change_deg"] = (
+        quadrature_error_deg(*spectra[1]) - quadrature_error_deg(*spectra[0])
+    )
+    figures["harmonic_change_dbc"] = max(
+        value for name, value in figures.items() if name.startswith("change_")
+    )
+    figures["fund_change_mv"] = max(abs(figures["fund_change_i_mv"]), abs(figures["fund_change_q_mv"]))
+    return figures
+
+
+KINDS = {"top": top_figures, "summer": summer_figures, "settle": settle_figures, "compare": None}
 
 
 def main(argv=None):
@@ -180,6 +200,10 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=PERIODS, help="whole periods analysed")
     parser.add_argument("--early-end", type=float, help="settle: end of the early window (s)")
     parser.add_argument("--late-end", type=float, help="settle: end of the late window (s)")
+    parser.add_argument("--end", type=float, help="compare: end of the record's window (s)")
+    parser.add_argument("--reference", help="compare: waveform file of the reference record")
+    parser.add_argument("--reference-periods", type=int, help="compare: whole periods of the reference")
+    parser.add_argument("--reference-end", type=float, help="compare: end of the reference's window (s)")
     args = parser.parse_intermixed_args(argv)
 
     wave = args.wave
@@ -192,10 +216,20 @@ def main(argv=None):
 
     try:
         time, columns, _ = read_wave(wave)
-        windows = {}
-        if args.kind == "settle":
-            windows = {"early_end": args.early_end, "late_end": args.late_end}
-        figures = KINDS[args.kind](time, columns[:, 0], columns[:, 1], periods=args.periods, **windows)
+        if args.kind == "compare":
+            if not args.reference:
+                raise MeasureError("compare needs --reference")
+            reference_time, reference_columns, _ = read_wave(args.reference)
+            reference_periods = args.reference_periods or args.periods
+            figures = compare_figures(
+                (reference_time, reference_columns[:, 0], reference_columns[:, 1], reference_periods, args.reference_end),
+                (time, columns[:, 0], columns[:, 1], args.periods, args.end),
+            )
+        else:
+            windows = {}
+            if args.kind == "settle":
+                windows = {"early_end": args.early_end, "late_end": args.late_end}
+            figures = KINDS[args.kind](time, columns[:, 0], columns[:, 1], periods=args.periods, **windows)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -135,11 +135,6 @@ def test_settle_windows_see_each_side_of_the_change():
     assert result["early_fund_i_mv"] == pytest.approx(200.0, rel=1e-3)
 
 
-def test_settle_shift_takes_either_pin_and_sign():
-    assert settle("settling_i_worse.txt")["harmonic_shift_db"] == pytest.approx(10.0, abs=0.03)
-    assert settle("settling_q_worse.txt")["harmonic_shift_db"] == pytest.approx(12.0, abs=0.03)
-
-
 def test_settle_change_is_the_difference_phasor():
     # H2 of I falls from -50 to -60 dBc in phase, so it loses 10^-2.5 - 10^-3 of the fundamental
     result = settle("settling_i_worse.txt")
@@ -161,3 +156,56 @@ def test_settle_command_needs_both_windows():
         capture_output=True, text=True, cwd=CASES.parent.parent,
     )
     assert run.returncode != 0
+
+
+def compare(reference_name, record_name, **windows):
+    records = []
+    for name, end in ((reference_name, windows.get("reference_end")), (record_name, windows.get("end"))):
+        time, columns, _ = measure.read_wave(CASES / name)
+        records.append((time, columns[:, 0], columns[:, 1], windows.get("periods", 2), end))
+    return measure.compare_figures(*records)
+
+
+def test_compare_matches_the_settle_change():
+    result = compare("settling_i_worse.txt", "settling_i_worse.txt", reference_end=2.0e-6)
+    lost = 20 * math.log10(10 ** -2.5 - 10 ** -3)
+    assert result["change_h2_i_dbc"] == pytest.approx(lost, abs=0.05)
+    assert result["harmonic_change_dbc"] == pytest.approx(lost, abs=0.05)
+
+
+def test_compare_signs_follow_the_order():
+    # I: 200 mV in both, Q: 190 then 210 mV; the I/Q error goes from +0.7 to -0.7 degree
+    forward = compare("lag_90p7_i_worse.txt", "lag_89p3_q_worse.txt")
+    assert forward["fund_change_i_mv"] == pytest.approx(0.0, abs=0.05)
+    assert forward["fund_change_q_mv"] == pytest.approx(20.0, abs=0.05)
+    assert forward["fund_change_mv"] == pytest.approx(20.0, abs=0.05)
+    assert forward["iq_phase_change_deg"] == pytest.approx(-1.4, abs=0.01)
+    backward = compare("lag_89p3_q_worse.txt", "lag_90p7_i_worse.txt")
+    assert backward["fund_change_q_mv"] == pytest.approx(-20.0, abs=0.05)
+    assert backward["fund_change_mv"] == pytest.approx(20.0, abs=0.05)
+    assert backward["iq_phase_change_deg"] == pytest.approx(1.4, abs=0.01)
+
+
+def test_compare_of_a_record_with_itself_is_empty():
+    result = compare("lag_90p7_i_worse.txt", "lag_90p7_i_worse.txt")
+    assert result["harmonic_change_dbc"] < -250
+    assert result["iq_phase_change_deg"] == 0
+
+
+def test_compare_command_needs_a_reference():
+    run = subprocess.run(
+        [sys.executable, "-m", "denharm.measure", "compare", str(CASES / "square.txt")],
+        capture_output=True, text=True, cwd=CASES.parent.parent,
+    )
+    assert run.returncode != 0
+    assert "reference" in run.stderr
+
+
+def test_compare_command_fails_on_a_garbled_reference():
+    run = subprocess.run(
+        [sys.executable, "-m", "denharm.measure", "compare", str(CASES / "square.txt"),
+         "--reference", str(CASES / "garbled.txt")],
+        capture_output=True, text=True, cwd=CASES.parent.parent,
+    )
+    assert run.returncode != 0
+    assert " = " not in run.stdout
