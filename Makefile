@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/denharm.toml
@@ -42,29 +44,32 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # SIMULATION
-typ: counter
+# Every target that simulates the array builds it and the counter first. The shell runs
+# with pipefail, so a signoff run that fails or measures nothing fails the target too.
+typ: counter gds
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0 | $(SHOW)
 
-corners: counter
-	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) top --corner $$corner --samples 0 | $(SHOW); done
+corners: counter gds
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) top --corner $$corner --samples 0 | $(SHOW) || exit 1; done
 
-mc: counter
+mc: counter gds
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples $(SAMPLES) --seed $(SEED) | $(SHOW)
 
-trim:
+trim: gds
 	$(PYTHON) scripts/filter_bench.py --write
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the ranges, outside CI (make -j5 crossings).
 # Corners of one bench run in turn, since signoff sim keeps one run folder for each bench.
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_fast_passives ff_slow_passives
-CROSSING_BENCHES := summer filter amp_loop amp_dc_state startup
+CROSSING_BENCHES := top summer filter amp_loop amp_dc_state startup
 
-crossings: counter
+crossings: counter gds
 	@mkdir -p $(BUILD)/crossings
 	cp scripts/crossings.toml $(BUILD)/crossings.toml
 	$(MAKE) $(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench).log)
 	@grep -h -E '^(==|Not)|failed' $(BUILD)/crossings/*.log
+	@! grep -q -E '^== .* failed$$' $(BUILD)/crossings/*.log
 
 $(BUILD)/crossings/%.log: FORCE
 	for corner in $(CROSSINGS); do \
@@ -75,11 +80,20 @@ $(BUILD)/crossings/%.log: FORCE
 FORCE:
 
 # LONG RECORD
-# The top bench at tt run on to a second window 42 us later, outside CI (about 70 minutes).
-long-run: counter
-	@mkdir -p $(BUILD)
-	cp scripts/long_run.toml $(BUILD)/long_run.toml
-	$(SIGNOFF) sim $(BUILD)/long_run.toml top_long --corner tt --samples 0
+# The top bench run on to a second window 52 us later at each corner, outside CI
+# (make -j3 long-run). Each corner gets its own configuration, so its own run folder.
+LONG_CORNERS := tt ss_cold ff_hot
+
+long-run: counter gds
+	@mkdir -p $(BUILD)/long_run
+	$(MAKE) $(foreach corner,$(LONG_CORNERS),$(BUILD)/long_run/$(corner).log)
+	@for corner in $(LONG_CORNERS); do \
+	  echo "$$corner: $$(grep -h -E '^(harmonic_change_dbc|gate_shift)' $(BUILD)/signoff/long_run_$$corner.sim.top_long/spec/top_long/$$corner/*.log | tr '\n' ' ')"; \
+	done
+
+$(BUILD)/long_run/%.log: FORCE
+	cp scripts/long_run.toml $(BUILD)/long_run_$*.toml
+	$(SIGNOFF) sim $(BUILD)/long_run_$*.toml top_long --corner $* --samples 0 > $@ 2>&1
 
 # SIGN-OFF
 signoff: counter
@@ -110,7 +124,7 @@ $(SUMMER_GDS): scripts/summer_layout.py
 layout: $(SUMMER_GDS)
 	$(SIGNOFF) run signoff/summer_array.toml --only drc,lvs
 
-pex: counter $(SUMMER_GDS)
+pex: counter gds
 	$(SIGNOFF) sim $(CONFIG) summer --corner tt --samples 0
 
 picture: $(SUMMER_GDS)

@@ -1,4 +1,4 @@
-denharm top, long record: the top bench run on to a second window 42 us later
+denharm top, long record: the top bench run on to a second window 52 us later
 .include $ROOT/bench/top_circuit.sp
 
 .control
@@ -9,19 +9,22 @@ alterparam vac_i = $&vac_i_op
 alterparam vac_q = $&vac_q_op
 reset
 
-* The first window is the top bench's, 1.575 to 3.575 us. The second ends 42 us later,
-* 5.2 of the 8 us closed-loop time constants of Cab with rhigh at tt.
+* The first window is the top bench's, 1.575 to 2.575 us. The second ends 52 us later,
+* five of the coupling time constants of Cab with rhigh at ss_cold, the slowest corner.
 save out_i out_q xdut.xamp_i.gn xdut.xamp_q.gn
-tran 0.25n 45.575u 0 2n
+tran 0.25n 54.575u 0 2n
 
-* NMOS GATE AVERAGE IN BOTH WINDOWS
-meas tran gate_i_early avg v(xdut.xamp_i.gn) from=1.575u to=3.575u
-meas tran gate_q_early avg v(xdut.xamp_q.gn) from=1.575u to=3.575u
-meas tran gate_i_late avg v(xdut.xamp_i.gn) from=43.575u to=45.575u
-meas tran gate_q_late avg v(xdut.xamp_q.gn) from=43.575u to=45.575u
-let gate_shift_i_mv = (gate_i_late - gate_i_early) * 1e3
-let gate_shift_q_mv = (gate_q_late - gate_q_early) * 1e3
-print gate_shift_i_mv gate_shift_q_mv
+* NMOS GATE AVERAGE OVER SIX PERIODS
+* Each period starts label + 0.575 us, and together they give the coupling time constant.
+foreach label 1 11 21 31 41 53
+  let from = ($label + 0.575) * 1e-6
+  let to = ($label + 1.575) * 1e-6
+  meas tran gate_i_avg avg v(xdut.xamp_i.gn) from=$&from to=$&to
+  meas tran gate_q_avg avg v(xdut.xamp_q.gn) from=$&from to=$&to
+  echo "gate_i_from_$label = $&gate_i_avg"
+  echo "gate_q_from_$label = $&gate_q_avg"
+  unlet gate_i_avg gate_q_avg
+end
 
 linearize v(out_i) v(out_q)
 set wr_singlescale
