@@ -80,7 +80,7 @@ $(BUILD)/crossings/%.log: FORCE
 FORCE:
 
 # LONG RECORD
-# The top bench run on to a second window 52 us later at each corner, outside CI
+# The top bench run on to a second window 62 us later at each corner, outside CI
 # (make -j3 long-run). Each corner gets its own configuration, so its own run folder.
 LONG_CORNERS := tt ss_cold ff_hot
 

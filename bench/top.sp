@@ -11,7 +11,7 @@ reset
 
 * The reset is released at 75 ns and the settle window closes 16 clocks later, near
 * 1.02 us. The analysed period starts 0.55 us after that, at 1.575 us, where the long
-* runs show every harmonic within -90 dBc of its value 52 us later.
+* runs show every harmonic within -90 dBc of its value 62 us later.
 save out_i out_q vdd_src vref_src vvdd#branch vvref#branch xdut.xamp_i.gn xdut.xamp_q.gn xdut.settle
 
 * The step schedule in top_circuit.sp keeps the step short at the clock edges.

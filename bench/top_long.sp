@@ -1,4 +1,4 @@
-denharm top, long record: the top bench run on to a second window 52 us later
+denharm top, long record: the top bench run on to a second window 62 us later
 .include $ROOT/bench/top_circuit.sp
 
 .control
@@ -9,14 +9,15 @@ alterparam vac_i = $&vac_i_op
 alterparam vac_q = $&vac_q_op
 reset
 
-* The first window is the top bench's, 1.575 to 2.575 us. The second ends 52 us later,
-* five of the coupling time constants of Cab with rhigh at ss_cold, the slowest corner.
+* The first window is the top bench's, 1.575 to 2.575 us. The second ends 62 us later,
+* five of the coupling time constants of Cab with rhigh at ss_cold and 1.32 V, the
+* slowest case (12.4 us).
 save out_i out_q xdut.xamp_i.gn xdut.xamp_q.gn
-tran 0.25n 54.575u 0 2n
+tran 0.25n 64.575u 0 2n
 
 * NMOS GATE AVERAGE OVER SIX PERIODS
 * Each period starts label + 0.575 us, and together they give the coupling time constant.
-foreach label 1 11 21 31 41 53
+foreach label 1 11 21 31 41 51 63
   let from = ($label + 0.575) * 1e-6
   let to = ($label + 1.575) * 1e-6
   meas tran gate_i_avg avg v(xdut.xamp_i.gn) from=$&from to=$&to
