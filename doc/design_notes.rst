@@ -369,6 +369,29 @@ CI over its CPU budget
   and 146.0 core-minutes (22.6 and 22.4 minutes), and on an otherwise idle machine 126.4
   core-minutes (17.2 minutes).
 
+CI over its CPU budget on a slower machine
+  The clean-clone run of commit 6837313 took 121.7 core-minutes here and 230 on a
+  machine of the same kind with a 2.0 GHz Xeon, where a top run took 9.3 minutes and
+  a summer seed 3.9. A 2-core machine of that sort would need about 115 minutes, and
+  the model bench, the counter's flow and the faults were still to come. The budget is
+  now 95 core-minutes on this machine before the flow and the faults, so we cut
+  simulated time that no figure reads and kept every corner, seed and row. A cut is
+  taken only when, at tt, every harmonic H2 to H13 of both outputs changes by at most
+  -90 dBc as a phasor, each fundamental by at most 0.5 mV and the I/Q phase by at most
+  0.02 degree (``python3 -m denharm.measure compare``).
+
+  - The top bench analyses one period, 1.575 to 2.575 us, in place of two, and its
+    record ends there. At tt (``signoff sim signoff/denharm.toml top --corner tt``,
+    2026-12-23) the new deck against the old one changes the harmonics by at most
+    -118.1 dBc, the fundamentals by 0.4 uV and the I/Q phase by 0.0003 degree, and
+    its own window reproduces the old record's waveform within -159.6 dBc. The run
+    took 2.67 CPU-minutes against 3.75. A window started 0.25 us earlier would have
+    changed by -88.8 dBc, so the 0.55 us after the settle window stays.
+  - The settling figure compared the gate averages of two periods. It is now the
+    change of each NMOS gate and of each pin over the analysed period, whose ends fall
+    at the same clock phase (``settle_gate_drift_mv``, ``settle_pin_drift_uv``), so
+    every corner and seed keeps one. At tt it reads 0.077 mV and 12.1 uV.
+
 Loop-gain operating point at ss_cold
   The amp_loop bench recomputes the operating point for each of its four AC runs. At
   ss_cold the fourth one spent over 9 minutes in gmin and source stepping. The bench
@@ -394,6 +417,14 @@ Lumped summer in the filter bench
   ss came out 7% high (2.133 against 1.988 MHz at code 8), because the strings'
   distributed capacitance adds to C1. The filter bench uses the real array with
   every tap tied to the AC source.
+
+Two trim searches that disagreed
+  ``make trim`` searched the schematic array with its own header, while the filter
+  bench searched the extracted array through signoff, so the two gave codes 2 and 1
+  at ss, and the top bench at ss_cold ran with a code that the filter bench would not
+  pick. ``make trim`` now runs the filter bench through signoff at tt, ss_cold and
+  ff_hot and writes the code that each run prints into ``trim/codes.sp``. Both search
+  at 27 C and 1.2 V. The run of 2026-12-23 gave codes 7, 1 and 14.
 
 Slow operating points
   The whole-circuit operating point fails plain Newton and gmin stepping and falls
