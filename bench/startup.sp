@@ -1,12 +1,21 @@
 startup: bias and output stages after supply ramps of 1 us and 1 ms
 
-* Two copies of the bias and both amplifiers, each on its own supplies. Every supply
-* and the reference start at zero, and so does every 100 nF load capacitor.
+* Four copies of the bias and both amplifiers, each on its own supplies. Each ramp
+* drives one copy released at the ramp's end and one held copy. Every supply and the
+* reference start at zero, and so does every 100 nF load capacitor.
 
 * RAMPS
 .param ramp_fast = 1u
 .param ramp_slow = 1m
 .param window = 1u
+
+* The held copies release reset 1.5 us after the supply crosses 1.08 V, the bottom of
+* its range, because a supply monitor can call it good that early. At 1.08 V
+* (ss_cold) this is the ramp's end, and on a 1 ms ramp it comes before the end.
+.param supply_low = 1.08
+.param reset_hold = 1.5u
+.param fall_fast = {ramp_fast*min(1, supply_low/vdd) + reset_hold + window}
+.param fall_slow = {ramp_slow*min(1, supply_low/vdd) + reset_hold + window}
 
 * FAST RAMP SUPPLIES (1 US)
 vsupply_fast supply_fast 0 pwl(0 0 {ramp_fast} {vdd})
@@ -22,6 +31,19 @@ vreference_slow reference_slow 0 pwl(0 0 {ramp_slow} {vref})
 rreference_slow reference_slow vref_slow 1
 creference_slow vref_slow 0 100n
 
+* HELD COPY SUPPLIES
+vsupply_fast_held supply_fast_held 0 pwl(0 0 {ramp_fast} {vdd})
+rsupply_fast_held supply_fast_held vdd_fast_held 0.5
+vreference_fast_held reference_fast_held 0 pwl(0 0 {ramp_fast} {vref})
+rreference_fast_held reference_fast_held vref_fast_held 1
+creference_fast_held vref_fast_held 0 100n
+
+vsupply_slow_held supply_slow_held 0 pwl(0 0 {ramp_slow} {vdd})
+rsupply_slow_held supply_slow_held vdd_slow_held 0.5
+vreference_slow_held reference_slow_held 0 pwl(0 0 {ramp_slow} {vref})
+rreference_slow_held reference_slow_held vref_slow_held 1
+creference_slow_held vref_slow_held 0 100n
+
 * SETTLE INPUTS
 * Each stands for the settle timer's output cell, which follows vdd while the supply
 * ramps and falls a 1 us window after the ramp, as after a reset release.
@@ -29,6 +51,12 @@ vsettle_fast settle_source_fast 0 pwl(0 0 {ramp_fast} {vdd} {ramp_fast + window}
 rsettle_fast settle_source_fast settle_fast 2k
 vsettle_slow settle_source_slow 0 pwl(0 0 {ramp_slow} {vdd} {ramp_slow + window} {vdd} {ramp_slow + window + 1n} 0)
 rsettle_slow settle_source_slow settle_slow 2k
+
+* A held settle input that falls before the ramp's end stops at the supply's level then.
+vsettle_fast_held settle_source_fast_held 0 pwl(0 0 {min(ramp_fast, fall_fast - 1n)} {vdd*min(1, fall_fast/ramp_fast)} {fall_fast} {vdd*min(1, fall_fast/ramp_fast)} {fall_fast + 1n} 0)
+rsettle_fast_held settle_source_fast_held settle_fast_held 2k
+vsettle_slow_held settle_source_slow_held 0 pwl(0 0 {min(ramp_slow, fall_slow - 1n)} {vdd*min(1, fall_slow/ramp_slow)} {fall_slow} {vdd*min(1, fall_slow/ramp_slow)} {fall_slow + 1n} 0)
+rsettle_slow_held settle_source_slow_held settle_slow_held 2k
 
 * FAST COPY
 xbias_fast ibias_i_fast ibias_q_fast vcm_fast vdd_fast vref_fast 0 bias_gen
@@ -93,10 +121,74 @@ relectrode_q_slow electrode_q_slow tissue_q_slow 1k
 rtissue_q_slow tissue_q_slow 0 2k
 ctissue_q_slow tissue_q_slow 0 4.7n
 
+* FAST HELD COPY
+xbias_fast_held ibias_i_fast_held ibias_q_fast_held vcm_fast_held vdd_fast_held vref_fast_held 0 bias_gen
+vbias_i_fast_held amp_bias_i_fast_held ibias_i_fast_held 0
+vbias_q_fast_held amp_bias_q_fast_held ibias_q_fast_held 0
+
+rhalf_top_fast_held vref_fast_held half_fast_held 20k
+rhalf_bottom_fast_held half_fast_held 0 20k
+rladder_i_fast_held half_fast_held ladder_i_fast_held 24k
+rladder_q_fast_held half_fast_held ladder_q_fast_held 24k
+
+vamp_i_fast_held vdd_fast_held amp_vdd_i_fast_held 0
+vamp_q_fast_held vdd_fast_held amp_vdd_q_fast_held 0
+xamp_i_fast_held ladder_i_fast_held vcm_fast_held amp_bias_i_fast_held settle_fast_held out_i_fast_held out_i_fast_held pin_i_fast_held amp_vdd_i_fast_held 0 output_amp
+xamp_q_fast_held ladder_q_fast_held vcm_fast_held amp_bias_q_fast_held settle_fast_held out_q_fast_held out_q_fast_held pin_q_fast_held amp_vdd_q_fast_held 0 output_amp
+
+vpin_i_fast_held pin_i_fast_held load_i_fast_held 0
+cpin_i_fast_held load_i_fast_held 0 20p
+cblock_i_fast_held load_i_fast_held series_i_fast_held 100n ic=0
+rseries_i_fast_held series_i_fast_held electrode_i_fast_held 10k
+relectrode_i_fast_held electrode_i_fast_held tissue_i_fast_held 1k
+rtissue_i_fast_held tissue_i_fast_held 0 2k
+ctissue_i_fast_held tissue_i_fast_held 0 4.7n
+
+vpin_q_fast_held pin_q_fast_held load_q_fast_held 0
+cpin_q_fast_held load_q_fast_held 0 20p
+cblock_q_fast_held load_q_fast_held series_q_fast_held 100n ic=0
+rseries_q_fast_held series_q_fast_held electrode_q_fast_held 10k
+relectrode_q_fast_held electrode_q_fast_held tissue_q_fast_held 1k
+rtissue_q_fast_held tissue_q_fast_held 0 2k
+ctissue_q_fast_held tissue_q_fast_held 0 4.7n
+
+* SLOW HELD COPY
+xbias_slow_held ibias_i_slow_held ibias_q_slow_held vcm_slow_held vdd_slow_held vref_slow_held 0 bias_gen
+vbias_i_slow_held amp_bias_i_slow_held ibias_i_slow_held 0
+vbias_q_slow_held amp_bias_q_slow_held ibias_q_slow_held 0
+
+rhalf_top_slow_held vref_slow_held half_slow_held 20k
+rhalf_bottom_slow_held half_slow_held 0 20k
+rladder_i_slow_held half_slow_held ladder_i_slow_held 24k
+rladder_q_slow_held half_slow_held ladder_q_slow_held 24k
+
+vamp_i_slow_held vdd_slow_held amp_vdd_i_slow_held 0
+vamp_q_slow_held vdd_slow_held amp_vdd_q_slow_held 0
+xamp_i_slow_held ladder_i_slow_held vcm_slow_held amp_bias_i_slow_held settle_slow_held out_i_slow_held out_i_slow_held pin_i_slow_held amp_vdd_i_slow_held 0 output_amp
+xamp_q_slow_held ladder_q_slow_held vcm_slow_held amp_bias_q_slow_held settle_slow_held out_q_slow_held out_q_slow_held pin_q_slow_held amp_vdd_q_slow_held 0 output_amp
+
+vpin_i_slow_held pin_i_slow_held load_i_slow_held 0
+cpin_i_slow_held load_i_slow_held 0 20p
+cblock_i_slow_held load_i_slow_held series_i_slow_held 100n ic=0
+rseries_i_slow_held series_i_slow_held electrode_i_slow_held 10k
+relectrode_i_slow_held electrode_i_slow_held tissue_i_slow_held 1k
+rtissue_i_slow_held tissue_i_slow_held 0 2k
+ctissue_i_slow_held tissue_i_slow_held 0 4.7n
+
+vpin_q_slow_held pin_q_slow_held load_q_slow_held 0
+cpin_q_slow_held load_q_slow_held 0 20p
+cblock_q_slow_held load_q_slow_held series_q_slow_held 100n ic=0
+rseries_q_slow_held series_q_slow_held electrode_q_slow_held 10k
+relectrode_q_slow_held electrode_q_slow_held tissue_q_slow_held 1k
+rtissue_q_slow_held tissue_q_slow_held 0 2k
+ctissue_q_slow_held tissue_q_slow_held 0 4.7n
+
 .control
 save vbias_i_fast#branch vbias_q_fast#branch vbias_i_slow#branch vbias_q_slow#branch
 + vamp_i_fast#branch vamp_q_fast#branch vamp_i_slow#branch vamp_q_slow#branch
 + vpin_i_fast#branch vpin_q_fast#branch vpin_i_slow#branch vpin_q_slow#branch
++ vamp_i_fast_held#branch vamp_q_fast_held#branch vamp_i_slow_held#branch vamp_q_slow_held#branch
++ vpin_i_fast_held#branch vpin_q_fast_held#branch vpin_i_slow_held#branch vpin_q_slow_held#branch
 
 * Steps of at most 0.5 us bound the error of a settling time, and 0.3 ms after the
 * slow ramp every current is within 0.2% of its value at 4 ms (ss_cold)
@@ -135,6 +227,26 @@ let last_slow = max(vecmax(time*outside_i_slow), vecmax(time*outside_q_slow))
 let amp_settle_1us_us = 1e6*max(last_fast - 1u, 0)
 let amp_settle_1ms_us = 1e6*max(last_slow - 1m, 0)
 print amp_settle_1us_us amp_settle_1ms_us
+
+* SETTLING WITH RESET HELD
+* Counted from the ramp's end like the case above, each against its own final value
+let quiescent_i_fast_held = i(vamp_i_fast_held) - i(vpin_i_fast_held)
+let quiescent_q_fast_held = i(vamp_q_fast_held) - i(vpin_q_fast_held)
+let quiescent_i_slow_held = i(vamp_i_slow_held) - i(vpin_i_slow_held)
+let quiescent_q_slow_held = i(vamp_q_slow_held) - i(vpin_q_slow_held)
+meas tran iamp_i_fast_held_end avg quiescent_i_fast_held from=1.28m to=1.3m
+meas tran iamp_q_fast_held_end avg quiescent_q_fast_held from=1.28m to=1.3m
+meas tran iamp_i_slow_held_end avg quiescent_i_slow_held from=1.28m to=1.3m
+meas tran iamp_q_slow_held_end avg quiescent_q_slow_held from=1.28m to=1.3m
+let outside_i_fast_held = abs(quiescent_i_fast_held - iamp_i_fast_held_end) gt 0.1*iamp_i_fast_held_end
+let outside_q_fast_held = abs(quiescent_q_fast_held - iamp_q_fast_held_end) gt 0.1*iamp_q_fast_held_end
+let outside_i_slow_held = abs(quiescent_i_slow_held - iamp_i_slow_held_end) gt 0.1*iamp_i_slow_held_end
+let outside_q_slow_held = abs(quiescent_q_slow_held - iamp_q_slow_held_end) gt 0.1*iamp_q_slow_held_end
+let last_fast_held = max(vecmax(time*outside_i_fast_held), vecmax(time*outside_q_fast_held))
+let last_slow_held = max(vecmax(time*outside_i_slow_held), vecmax(time*outside_q_slow_held))
+let amp_settle_1us_held_us = 1e6*max(last_fast_held - 1u, 0)
+let amp_settle_1ms_held_us = 1e6*max(last_slow_held - 1m, 0)
+print amp_settle_1us_held_us amp_settle_1ms_held_us
 
 * PEAK CURRENT AFTER EACH RAMP
 meas tran ipeak_i_fast max quiescent_i_fast from=1u to=1.3m

@@ -70,6 +70,69 @@ Settle window shorter than the bias start-up
   ``window`` parameter changed). We kept the short window, because every top run pays
   for a longer one, and the README asks for the reset to be held 1 us past the ramp.
 
+  The integration rule now holds rst_n for at least 1.5 us after the supply is within
+  range. We take that instant as the supply source crossing 1.08 V, the bottom of the
+  specified range, because a supply monitor can release the reset that early. At
+  ss_cold it is the ramp's end, and on the 1 ms ramp it comes before the end. The
+  startup bench keeps the case above and adds a held copy per ramp, whose settle input
+  falls 1.5 us plus the 1 us window after that crossing. The held settling is counted
+  from the ramp's end like the first case and printed as ``amp_settle_1us_held_us`` and
+  ``amp_settle_1ms_held_us``. The runs of 2026-12-23 (``signoff sim
+  signoff/denharm.toml startup --corner X --samples 0``, and ``build/crossings.toml``
+  for the crossings) gave these output-current settling times, in us:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - 1 us ramp, released at its end
+       - 1 us ramp, held
+       - 1 ms ramp, released at its end
+       - 1 ms ramp, held
+     * - tt
+       - 1.00
+       - 0.83
+       - 0
+       - 0
+     * - ss_cold
+       - 10.43
+       - 1.63
+       - 0
+       - 0
+     * - ff_hot
+       - 0.41
+       - 0.41
+       - 0
+       - 0
+     * - ss_cold_high_supply
+       - 15.35
+       - 1.29
+       - 0
+       - 0
+     * - ff_hot_low_supply
+       - 0.26
+       - 0.26
+       - 0
+       - 0
+     * - ss_fast_passives
+       - 1.53
+       - 1.72
+       - 0
+       - 0
+     * - ff_slow_passives
+       - 0.72
+       - 0.72
+       - 0
+       - 0
+
+  The held case meets the 5 us aim everywhere. The two held copies double the bench's
+  cost, from 3.2 to 3.4 s of transient analysis per corner to 6.6 to 6.9 s (``rusage
+  all`` in a copy of the deck), and from 4.5 to 4.8 s of CPU per ``signoff sim`` to 7.9
+  to 8.2 s. The 0.5 us step limit sets nearly all of the 2800 to 2950 time points, and
+  the copies share them. The shared steps moved the first case at ss_cold from 10.41
+  to 10.43 us and its peak after the 1 us ramp from 155.5 to 156.1 uA, and left tt and
+  ff_hot unchanged to the printed digits.
+
 False operating point at ss_cold and 1.32 V
   Without nodesets, source stepping failed from a cold start there, and ngspice's
   transient fallback returned a point with pbias at 1.85 V, above the supply, where
