@@ -3,11 +3,14 @@ Design review
 
 The architecture was reviewed before design work, by hand calculation (findings 1 to
 10), and again after the first transistor-level circuit, from its netlists, its
-clean-clone ``signoff run`` and one longer top run (findings 11 to 15). The table keeps
+clean-clone ``signoff run`` and one longer top run (findings 11 to 15), then after the
+summer array was drawn, from a clean-clone ``.ci/run`` and its run folders (findings
+16 to 20), and once more on the plan for the model, the flow and the faults (findings
+21 to 25). The table keeps
 each finding with its failing case, its severity, the fix, and the bench that now
 covers it. Figures of findings 1 to 10 are schematic figures of the first circuit at
 tt, from the ``signoff run`` of 2026-12-22 before the weight set changed. Figures of
-findings 11 to 15 name their own run.
+findings 11 to 25 name their own run.
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +144,85 @@ findings 11 to 15 name their own run.
      - none, because the power row binds at tt; power is reported at every corner
      - top (power_mw at every corner)
      - 0.384, 0.257 and 0.648 mW at tt, ss_cold and ff_hot (schematic)
+   * - 16
+     - CI's CPU depends on the machine: the same commit took 121.7 core-minutes here
+       and 230 on a 2.0 GHz Xeon, so a 2-core machine would need about 115 minutes
+     - serious
+     - simulated time that no figure reads is cut: the top bench analyses one period,
+       and the summer bench drives the drivers from sources in place of the counter
+       and starts inside the running cycle; every corner, seed and row is kept
+     - README (CPU of the clean-clone run, each bench and the processor)
+     - CPU_FIGURE
+   * - 17
+     - trim/codes.sp held code 2 at ss, searched on the schematic array, while the
+       filter bench picks code 1 on the extracted array
+     - moderate
+     - ``make trim`` writes the codes that the filter bench prints through signoff
+     - filter (trim_code) against trim/codes.sp
+     - codes 7, 1 and 14 in both (``make trim``, 2026-12-23)
+   * - 18
+     - A 1 dB agreement between the top window and a later one cannot hold for a
+       harmonic near -106 dBc
+     - minor
+     - a window is settled when each harmonic H2 to H13 of both pins changes by at
+       most -90 dBc as a phasor against a window five coupling time constants later
+     - the long runs at tt, ss_cold and ff_hot in the design notes
+     - LONG_FIGURE
+   * - 19
+     - The settle window closes before the bias is up at ss_cold after a 1 us ramp,
+       so the output current settles in 10.4 us against the 5 us aim
+     - minor
+     - rst_n is held 1.5 us past the supply reaching 1.08 V, and the startup bench
+       runs that case beside the release at the end of the ramp
+     - startup (amp_settle_1us_held_us, amp_settle_1ms_held_us)
+     - 0.83, 1.63 and 0.41 us at tt, ss_cold and ff_hot with the reset held
+       (schematic, ``signoff sim``, 2026-12-23)
+   * - 20
+     - In a fresh clone ``make typ`` printed every figure as not measured and exited
+       0, because it did not draw the array and piped signoff through grep
+     - serious
+     - every target that simulates the array builds it and the counter, and the
+       targets run with pipefail
+     - ``make typ`` in a fresh clone
+     - THD -67.38 and -67.35 dBc at tt, exit 0; with the array removed, signoff exits
+       1 and so does the pipe (2026-12-23)
+   * - 21
+     - The named cuts alone leave CI at 92 to 103 core-minutes
+     - serious
+     - the summer bench also starts inside the running cycle, which takes its lead-in
+       from 0.5 to 0.25 us; the top lead-in stays, because a window 0.25 us earlier
+       changed by -88.8 dBc
+     - README (CPU of the clean-clone run)
+     - CPU_FIGURE
+   * - 22
+     - ``make trim`` and the filter bench searched different netlists and supplies
+     - serious
+     - one search path, the filter bench through signoff, at 27 C and 1.2 V
+     - filter (trim_code) against trim/codes.sp
+     - codes 7, 1 and 14 in both
+   * - 23
+     - A ladder resistor slip is re-centred by the trim search, so it makes no fault
+     - serious
+     - the fault that moves a model figure will aim at the amplifier's compensation,
+       which no trim re-centres
+     - not built yet (listed in signoff/pending)
+     - none yet
+   * - 24
+     - A model that draws only weights and tap delays gives an I/Q spread five to ten
+       times narrower than the transistors
+     - serious
+     - the model also draws the ladders' R and C and the amplifier's gain, phase and
+       HD2
+     - ``make model-mc SEED=7`` against the top bench's eight seeds
+     - MC_FIGURE
+   * - 25
+     - A 0.3 dB test on a harmonic fails with no real change, and one analysed period
+       drops the gate-drift figure
+     - moderate
+     - a bench change is judged by the phasor change of each harmonic (at most
+       -90 dBc), the fundamental (0.5 mV) and the I/Q phase (0.02 degree); the top
+       bench prints the drift of each gate and pin over its period
+     - the comparisons in the design notes; top (settle_gate_drift_mv,
+       settle_pin_drift_uv) at every corner and seed
+     - top at tt: at most -118.1 dBc, 0.4 uV and 0.0003 degree against the old deck;
+       drift 0.077 mV and 12.1 uV
