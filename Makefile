@@ -9,7 +9,7 @@ COUNTER_SPICE := $(BUILD)/netlist/johnson_counter.sp
 IVERILOG_DIR := $(BUILD)/iverilog
 SHOW := grep -E '^(top|row|Not)|thd_|fund_|iq_phase|power_mw|settle'
 
-.PHONY: all counter counter-bench counter-reset summer-netlist unit typ corners mc trim crossings long-run test signoff clean
+.PHONY: all counter counter-bench counter-reset summer-netlist unit typ corners mc trim crossings long-run model model-sweep model-mc test signoff clean
 
 all: counter
 
@@ -80,6 +80,32 @@ long-run: counter
 	@mkdir -p $(BUILD)
 	cp scripts/long_run.toml $(BUILD)/long_run.toml
 	$(SIGNOFF) sim $(BUILD)/long_run.toml top_long --corner tt --samples 0
+
+# MODEL
+# The model bench at tt, then the model over every trim code at each corner and over
+# fixed-seed mismatch draws, outside CI. Each writes its figures to a CSV under doc/.
+MODEL_OUT := $(BUILD)/model
+MODEL_RECORDS := $(BUILD)/model_records.toml
+MODEL_SEEDS ?= 4
+MODEL_SAMPLES ?= 1000
+
+$(MODEL_RECORDS): scripts/model_records.toml
+	@mkdir -p $(BUILD)
+	cp $< $@
+
+model: counter $(SUMMER_GDS)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0
+	$(PYTHON) scripts/model_records.py figures --folder $(BUILD)/signoff/denharm.sim.model --csv doc/model_tt.csv
+
+model-sweep: counter $(SUMMER_GDS) $(MODEL_RECORDS)
+	$(SIGNOFF) sim $(MODEL_RECORDS) model_blocks --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(MODEL_OUT)/sweep
+	$(PYTHON) scripts/model_records.py sweep --folder $(MODEL_OUT)/sweep --csv doc/model_sweep.csv
+
+model-mc: counter $(SUMMER_GDS) $(MODEL_RECORDS)
+	$(SIGNOFF) sim $(MODEL_RECORDS) model_blocks --corner tt --samples 0 --out $(MODEL_OUT)/mc_nominal
+	$(SIGNOFF) sim $(MODEL_RECORDS) model_blocks --corner tt --samples $(MODEL_SEEDS) --seed $(SEED) -j 2 --out $(MODEL_OUT)/mc_seeds_$(SEED)
+	$(PYTHON) scripts/model_records.py mc --folder $(MODEL_OUT)/mc_nominal --seeds $(MODEL_OUT)/mc_seeds_$(SEED) \
+	  --samples $(MODEL_SAMPLES) --seed $(SEED) --csv doc/model_mc.csv
 
 # SIGN-OFF
 signoff: counter
