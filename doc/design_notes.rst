@@ -404,3 +404,65 @@ Slow operating points
   The filter deck still ran gmin stepping with the extracted array, about 7 s for
   each of its 16 codes at tt. With ``gminsteps=0`` its search at tt took 18.5 s
   against 127 s and printed the same corners for every code.
+
+Model
+-----
+
+Pin network stuck at one output in Icarus
+  The first model wrote the same pin waveform for I and Q, although the amplifier
+  outputs differed. Icarus 13 evaluated the initialisers of variables declared in
+  automatic tasks and functions (``real x = ...;``) once only, and a task that passed
+  elements of a two-dimensional real array as output arguments left them at zero.
+  The model now declares and assigns separately and computes each slope of the pin
+  network in a function that returns it.
+
+Three poles alone do not fit the ladder
+  A fit of three poles to the response from the taps to the ladder output, 10 kHz
+  to 30 MHz, gave a complex pair near 10 MHz at tt. The strings of the summer array
+  are distributed RC lines and add about a nanosecond of delay, which three real
+  poles cannot follow. The bench now sweeps a pure delay from 0 to 3 ns in 50 ps
+  steps, fits the poles to the response with that delay removed, and keeps the fit
+  with the least error over H1 to H13 (0.65 ns and 0.06 dB at tt, code 7). The
+  model adds the delay to every tap of that output.
+
+Logarithmic AC points miss 1 MHz
+  ``ac dec 10`` from 10 kHz put its points at 1.0014 MHz and 0.7954 MHz, not at
+  1 MHz, and the first weights run stopped on a missing point. The bench now
+  interpolates each transfer at 1 MHz and takes the weights at the exact first
+  point, 10 kHz.
+
+Driver bench took a phase on the wrong edge at ss_cold
+  The driver bench of the model drives the phase inputs from sources that change
+  0.2 ns after the clock pin crosses vdd/2. At ss_cold the clock buffer is slower, so
+  the retiming flops took the new phase on that same edge, tap_i0 rose one clock
+  early and the bench stopped (``make model-sweep``, 2026-12-23). In the circuit the
+  counter changes its outputs only after clkb and its own flops. The sources now
+  change 1 ns after the clock pin.
+
+What limits the agreement between model and transistors
+  The model bench at tt gave a THD of -67.34 and -67.78 dBc (I and Q) against
+  -67.36 and -67.38 dBc from the top transient, an error of 0.41 dB on the Q pin
+  (``signoff sim signoff/denharm.toml model --corner tt --samples 0``,
+  2026-12-23). THD at tt is HD2 with about 7 dB to spare over the odd harmonics, so
+  the agreement rests on the amplifier bench:
+
+  - HD2 of the I pin agrees within 0.16 dB (-68.72 against -68.57 dBc), while that of
+    the Q pin is 0.53 dB low in the model (-68.54 against -68.02 dBc). The amplifier
+    bench feeds each amplifier a clean sine through the real summer array and ladder,
+    with the settle window of the top bench, and its Q amplifier gives -68.53 dBc at
+    its output. The tap duty error (at most 8.8 ps) is worth at most -91 dBc of H2 for
+    one tap, and H3 and H5 at the amplifier input mix into H2 far below that, so
+    neither explains the difference. What the amplifier bench leaves out is the vref and vdd ripple
+    of the running drivers and the phase at which the settle window closes on Q. It
+    was not traced further.
+  - H3 and H5 come from the weights, the tap and string delays and the ladder, and
+    agree within 0.4 dB (H3) and 0.8 dB (H5) on the I pin. They carry the error of the
+    delay-and-poles fit of the ladder (0.06 dB up to H13) and of treating each
+    string as a delay at its 1 MHz value.
+  - The amplifier's closed loop is one pole at 2 MHz times the loop gain, plus a
+    delay that makes up its measured phase at 1 MHz (-7.14 degrees against -3.8
+    degrees for the pole alone). Its HD2 and HD3 are taken at one level, so a trim
+    code that changes the amplitude scales them as a polynomial would, which the
+    transistors need not follow at the ends of the trim range.
+  - Both runs analyse the same window, 0.55 us after the settle window, and share the
+    slow drift of the tissue model's 4.7 nF, which lies below -95 dBc.

@@ -34,7 +34,9 @@ OUTPUTS = ["i", "q"]
 CLOCK_START = 20.5e-9      # the clock source's pulse(0 vdd 20n 1n ...) crosses vdd/2 here
 RESET_RELEASE = 75e-9
 SETTLE_FALL = 1.021e-6     # the counter's settle output falls here in the top bench at tt
-PHASE_LAG = 0.2e-9         # counter outputs change this long after the clock edge
+# The counter's outputs change after clkb and its own flops, 0.3 to 0.6 ns after the clock
+# pin. With 0.2 ns the retiming flops at ss_cold took the new phase on the same edge.
+PHASE_LAG = 1.0e-9
 
 # Amplifier transient: the top window with a step limit for the amplifier alone
 AMP_MAX_STEP = "0.5n"
