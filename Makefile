@@ -6,6 +6,7 @@ SAMPLES ?= 8
 
 BUILD := build
 COUNTER_SPICE := $(BUILD)/netlist/johnson_counter.sp
+SUMMER_GDS := $(BUILD)/gds/summer_array.gds
 IVERILOG_DIR := $(BUILD)/iverilog
 SHOW := grep -E '^(top|row|Not)|thd_|fund_|iq_phase|power_mw|settle'
 
@@ -124,7 +125,6 @@ clean:
 # LAYOUT
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
-SUMMER_GDS := $(BUILD)/gds/summer_array.gds
 
 .PHONY: gds layout pex picture
 
