@@ -182,3 +182,104 @@ fundamental drops by 4 to 8% while the amplifier's HD2 is held to a fixed polyno
 and a larger capacitor takes more of H3 and H5. Every code stays below -65.8 dBc,
 so the trim code does not bear on the THD rows. The ss_cold corner at code 2 is
 2.448 MHz at 0 C and 1.08 V; the trim search itself runs at 27 C.
+
+Mismatch histograms
+-------------------
+
+``make model-mc SEED=7``, 2026-12-23, ran the block benches at tt without mismatch
+(``build/model/mc_nominal``) and with four fixed seeds (``--samples 4 --seed 7``,
+``build/model/mc_seeds_7``). Its draw was stopped and run again after a fix of the
+tap-delay sigma, with the same seeds and the step that the target runs last::
+
+    python3 scripts/model_records.py mc --folder build/model/mc_nominal \
+      --seeds build/model/mc_seeds_7 --samples 1000 --seed 7 --csv doc/model_mc.csv
+
+It drew 1000 samples (12 min) with these sigmas:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - sigma
+     - source
+   * - weights w0, w1, w2, w3
+     - 0.048, 0.034, 0.062, 0.080 %
+     - the four seeds of the weights AC on the extracted array
+   * - tap delay, common to both edges
+     - 4.84 ps
+     - the four seeds of the driver transient, less each output's mean
+   * - tap duty (fall less rise)
+     - 6.23 ps
+     - the four seeds of the driver transient
+   * - ladder R C, all three poles together
+     - 0.432 %
+     - the kit's rppd figures for the six 5 kOhm units of R2 and R3
+   * - ladder gain
+     - 0.271 %
+     - the kit's rppd figures for Rin against R1 + R2 + R3
+   * - amplifier gain
+     - 0.223 %
+     - the four seeds of the network AC
+   * - amplifier phase at 1 MHz
+     - 0.159 degree (441 ps)
+     - the four seeds of the network AC
+   * - amplifier HD2
+     - 0.45 dB
+     - the four seeds of the amplifier transient
+
+The specification names the 30-seed summer run as the source of the weight and delay
+sigmas, but that run records only HD3 and the tap skew of each seed, not the weights.
+The block benches' seeds give the weights directly, and their HD3 spread can be held
+against the 30-seed run's worst (-71.3 dBc). The cmim figure gives 0.02 to 0.04 % for
+C1 to C3, which was left out. Four seeds give each sigma to about 35 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (1000 samples)
+     - model
+     - transistors
+   * - THD, worse pin, worst
+     - -65.90 dBc
+     -
+   * - HD3, worse pin, worst
+     - -70.72 dBc
+     - -71.3 dBc at the sums, worst of 30 seeds (summer bench)
+   * - I/Q phase error, mean and sigma
+     - 0.018 and 0.292 degree
+     -
+   * - I/Q phase error, worst of 1000
+     - 0.98 degree
+     -
+   * - I/Q phase error, median of the worst of each 8
+     - 0.53 degree
+     - -0.41 degree, worst of 8 seeds (seed 5, top bench)
+
+The model's I/Q spread is about 1.3 times that of the transistors' eight seeds. Most
+of it comes from the amplifier phase, whose sigma rests on eight amplifiers. Every
+sample is in ``doc/model_mc.csv``. The histograms:
+
+====================  =====  ====================  =====  ======================  =====
+THD, worse pin (dBc)  count  HD3, worse pin (dBc)  count  I/Q phase (degree)      count
+====================  =====  ====================  =====  ======================  =====
+-68.24 to -68.00      11     -80.91 to -79.89      3      -0.888 to -0.701        6
+-68.00 to -67.77      40     -79.89 to -78.87      5      -0.701 to -0.515        34
+-67.77 to -67.54      136    -78.87 to -77.85      28     -0.515 to -0.328        74
+-67.54 to -67.30      197    -77.85 to -76.83      86     -0.328 to -0.141        166
+-67.30 to -67.07      230    -76.83 to -75.81      155    -0.141 to 0.046         270
+-67.07 to -66.83      194    -75.81 to -74.79      248    0.046 to 0.233          212
+-66.83 to -66.60      126    -74.79 to -73.77      257    0.233 to 0.419          152
+-66.60 to -66.37      49     -73.77 to -72.75      153    0.419 to 0.606          66
+-66.37 to -66.13      11     -72.75 to -71.73      56     0.606 to 0.793          16
+-66.13 to -65.90      6      -71.73 to -70.72      9      0.793 to 0.980          4
+====================  =====  ====================  =====  ======================  =====
+
+Not done
+--------
+
+- The model bench ran at tt only. Its block benches ran at ss_cold and ff_hot for
+  the sweep, but the model was not compared with the top transient there.
+- ``make model`` was not run as a whole on the final tree. Its two steps were run as
+  listed above, the first before the driver bench's phase sources moved from 0.2 to
+  1 ns after the clock edge. The sweep at tt, with the new sources, gives the same
+  THD within 0.02 dB at code 7.

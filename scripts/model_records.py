@@ -129,13 +129,18 @@ def seed_sigmas(nominal, seeds_folder):
     common, duty = [], []
     gain, delay, hd2 = [], [], []
     for values in seeds:
-        for k in range(14):
-            weight[WEIGHT_CLASS[k]].append(values[("tap_weight", k)] / nominal[("tap_weight", k)] - 1)
-            rise = values[("tap_rise_delay", k)] - nominal[("tap_rise_delay", k)]
-            fall = values[("tap_fall_delay", k)] - nominal[("tap_fall_delay", k)]
-            string = values[("tap_string_delay", k)] - nominal[("tap_string_delay", k)]
-            common.append((rise + fall) / 2 + string)
-            duty.append(fall - rise)
+        for first in (0, 7):
+            shift = []
+            for k in range(first, first + 7):
+                weight[WEIGHT_CLASS[k]].append(values[("tap_weight", k)] / nominal[("tap_weight", k)] - 1)
+                rise = values[("tap_rise_delay", k)] - nominal[("tap_rise_delay", k)]
+                fall = values[("tap_fall_delay", k)] - nominal[("tap_fall_delay", k)]
+                string = values[("tap_string_delay", k)] - nominal[("tap_string_delay", k)]
+                shift.append((rise + fall) / 2 + string)
+                duty.append(fall - rise)
+            # A shift shared by an output's taps (the clock buffer, the 50 ps steps of the
+            # ladder's fitted delay) moves no harmonic, and the ladder draw covers its phase.
+            common += list(np.array(shift) - np.mean(shift))
         for n in (0, 1):
             gain.append(values[("amp_gain", n)] / nominal[("amp_gain", n)] - 1)
             total = values[("amp_delay", n)] + 1 / (2 * math.pi * 2e6 * values[("amp_loop_gain", n)])
