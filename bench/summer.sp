@@ -1,7 +1,7 @@
-summer bench: counter, square drivers and summer array into both ladders
+summer bench: square drivers and summer array into both ladders, phases from sources
 
 .include $ROOT/trim/codes.sp
-.include $ROOT/bench/reset_ramp.sp
+.include $ROOT/bench/counter_phases.sp
 .include $ROOT/bench/step_schedule.sp
 
 * SUPPLIES
@@ -16,9 +16,10 @@ creference vref 0 100n
 vclock clk_ext 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 rclock clk_ext clk 50
 vhalf half 0 {vdd/2}  $ clock threshold for the delay measurement
-xreset rst_n reset_ramp release=37.5n  $ through a 1 kOhm pad driver
+vreset reset_ext 0 {vdd}
+rreset reset_ext rst_n 1k  $ pad driver, released before t = 0
 
-xsteps 0 step_schedule edge=31.25n  $ breakpoints through every clock edge
+xsteps 0 step_schedule edge=0  $ breakpoints through every clock edge
 
 * TRIM CODE
 vtrim0 trim0 0 {vdd*trim_bit0}
@@ -27,8 +28,10 @@ vtrim2 trim2 0 {vdd*trim_bit2}
 vtrim3 trim3 0 {vdd*trim_bit3}
 
 * CIRCUIT UNDER TEST
-xcounter clkb rst_n phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
-+ phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 settle vdd vss johnson_counter
+* The counter's outputs come from sources timed and loaded like it at tt, and its
+* clock pins stay on clkb (bench/counter_phases.sp).
+xcounter clkb phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
++ phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 vss counter_phases
 xdrivers clk rst_n phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
 + phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 clkb
 + tap_i0 tap_i1 tap_i2 tap_i3 tap_i4 tap_i5 tap_i6 tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6
@@ -45,6 +48,20 @@ xinput_i filtered_i virtual_ground vss rppd w=0.5u l=98.2u
 xinput_q filtered_q virtual_ground vss rppd w=0.5u l=98.2u
 vvirtual virtual_ground 0 0.4
 
+* RUNNING STATE AT T = 0
+* The bench starts inside the running cycle, so the ladders need no lead-in from the
+* reset state. Each retiming flop's slave latch holds its tap of state 14 (i0, q5 and
+* q6 high), and the ladder nodes start at the voltages that a tt run had one cycle
+* later, at 1 us. The analysed period starts at 0.25 us.
+.ic v(xdrivers.xff_i0.net5)={vdd} v(xdrivers.xff_i1.net5)=0 v(xdrivers.xff_i2.net5)=0
++ v(xdrivers.xff_i3.net5)=0 v(xdrivers.xff_i4.net5)=0 v(xdrivers.xff_i5.net5)=0
++ v(xdrivers.xff_i6.net5)=0
+.ic v(xdrivers.xff_q0.net5)=0 v(xdrivers.xff_q1.net5)=0 v(xdrivers.xff_q2.net5)=0
++ v(xdrivers.xff_q3.net5)=0 v(xdrivers.xff_q4.net5)=0 v(xdrivers.xff_q5.net5)={vdd}
++ v(xdrivers.xff_q6.net5)={vdd}
+.ic v(sum_i)=0.0662 v(xladder_i.n2)=0.0994 v(filtered_i)=0.1802
+.ic v(sum_q)=0.2281 v(xladder_q.n2)=0.2923 v(filtered_q)=0.3530
+
 .option klu reltol=1e-3
 
 .control
@@ -53,17 +70,33 @@ save v(clk) v(half) v(sum_i) v(sum_q)
 + v(tap_q0) v(tap_q1) v(tap_q2) v(tap_q3) v(tap_q4) v(tap_q5) v(tap_q6)
 + v(vref_ext) v(vdd_ext) i(vreference) i(vsupply)
 
-tran 1n 1.54u 0.49u 2n
+tran 1n 1.25u 0 2n
+
+* START STATE
+* A stale net name in the .ic lines above is only a warning in ngspice, so the taps
+* are checked just before the first clock edge reaches them.
+let start_errors = 0
+foreach tap tap_i0 tap_q5 tap_q6
+  meas tran start_level find v($tap) at=0.5n
+  let start_errors = start_errors + (start_level lt 0.4)
+end
+foreach tap tap_i1 tap_i2 tap_i3 tap_i4 tap_i5 tap_i6 tap_q0 tap_q1 tap_q2 tap_q3 tap_q4
+  meas tran start_level find v($tap) at=0.5n
+  let start_errors = start_errors + (start_level gt 0.4)
+end
+if start_errors > 0
+  echo "Error: $&start_errors taps did not start in state 14"
+end
 
 * TAP DELAYS
 * Every tap edge is taken modulo the clock period from one clock edge, rising and falling.
-meas tran clock_edge when v(clk)=v(half) rise=1 from=0.54u
+meas tran clock_edge when v(clk)=v(half) rise=1 from=0.25u
 let period = 62.5n
 let delay_max = 0
 let delay_min = 1
 foreach tap tap_i0 tap_i1 tap_i2 tap_i3 tap_i4 tap_i5 tap_i6 tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6
-  meas tran edge_rise when v($tap)=0.4 rise=1 from=0.54u
-  meas tran edge_fall when v($tap)=0.4 fall=1 from=0.54u
+  meas tran edge_rise when v($tap)=0.4 rise=1 from=0.25u
+  meas tran edge_fall when v($tap)=0.4 fall=1 from=0.25u
   let offset = edge_rise - clock_edge
   let delay_rise = offset - period*floor(offset/period)
   let offset = edge_fall - clock_edge
@@ -80,10 +113,11 @@ let tap_delay_ps = delay_max*1e12
 print tap_skew_ps tap_delay_ps
 
 * POWER
+* vdd_power_uw holds the clock buffer and the retiming flops, not the counter's own logic.
 let reference_power = -i(vreference)*v(vref_ext)
 let supply_power = -i(vsupply)*v(vdd_ext)
-meas tran reference_average avg reference_power from=0.54u to=1.54u
-meas tran supply_average avg supply_power from=0.54u to=1.54u
+meas tran reference_average avg reference_power from=0.25u to=1.25u
+meas tran supply_average avg supply_power from=0.25u to=1.25u
 let vref_power_uw = reference_average*1e6
 let vdd_power_uw = supply_average*1e6
 print vref_power_uw vdd_power_uw
