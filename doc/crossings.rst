@@ -50,10 +50,25 @@ BENCH --corner CROSSING --samples 0``, run through ``make -j3 crossings`` on 202
 with the mute switch and the 530 kOhm rhigh in the amplifier). The summer bench was run
 again at the four crossings after its deck took the clock-edge breakpoints of
 ``bench/step_schedule.sp`` (the same command, on 2026-12-23 with the decks of commit
-230bf82), and its rows below are from that run. HD3 of sum_i at ss_cold_high_supply
-moved from -75.9 to -74.5 dBc. The new deck with the old 0.25 ns step limit gave
--74.7 dBc and with reltol 1e-4 -74.7 dBc, so the breakpoints at the edges, not the
-longer steps between them, account for the move.
+230bf82). HD3 of sum_i at ss_cold_high_supply moved from -75.9 to -74.5 dBc. The new
+deck with the old 0.25 ns step limit gave -74.7 dBc and with reltol 1e-4 -74.7 dBc, so
+the breakpoints at the edges, not the longer steps between them, account for the move.
+
+The summer rows below are from a third run of the summer bench at the four crossings
+(``signoff sim build/crossings.toml summer --corner CROSSING --samples 0``,
+2026-12-23), after its deck replaced the counter by phase sources and started inside
+the running cycle (design notes, "Summer bench without the counter"). Against the
+second run, HD3 moved by at most 0.33 dB (sum_q at ss_cold_high_supply), H5 by at most
+0.36 dB (sum_q at ff_slow_passives) and the tap skew by at most 3.8 ps
+(ff_hot_low_supply). In each run the window that starts 50 ns earlier differs from the
+analysed one by -95.0 dBc or less (largest change of H2 to H13 as a phasor), so the
+ladders have settled although they start from the running state at tt. The phase
+sources keep their tt timing at every crossing. At ss_fast_passives, the slowest for
+the logic, they switch 0.10 ns after clkb crosses half supply (a 0.14 us run of the
+deck at that crossing), where the counter's own outputs would come later, and the tap
+skew there stayed within 1 ps of the run with the counter. Without the counter, this
+bench no longer exercises the counter's same-edge path into the retiming flops at the
+crossings.
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -64,20 +79,20 @@ longer steps between them, account for the move.
      - ss_fast_passives
      - ff_slow_passives
    * - summer, HD3 of sum_i and sum_q (at most -50 dBc)
-     - -74.5, -78.4 dBc
-     - -75.4, -78.4 dBc
-     - -74.8, -78.3 dBc
-     - -74.9, -78.4 dBc
+     - -74.6, -78.7 dBc
+     - -75.4, -78.3 dBc
+     - -74.8, -78.2 dBc
+     - -74.9, -78.6 dBc
    * - summer, H5 of sum_i and sum_q
-     - -71.3, -72.9 dBc
-     - -71.6, -73.0 dBc
+     - -71.2, -73.1 dBc
+     - -71.6, -73.1 dBc
      - -71.5, -73.0 dBc
-     - -71.3, -73.0 dBc
+     - -71.3, -73.4 dBc
    * - summer, tap skew
-     - 77.6 ps
-     - 62.0 ps
-     - 70.0 ps
-     - 29.6 ps
+     - 78.0 ps
+     - 65.8 ps
+     - 69.1 ps
+     - 29.3 ps
    * - filter, trimmed corner I and Q (2.3 to 2.7 MHz)
      - 2.536, 2.534 MHz, code 1
      - 2.473, 2.472 MHz, code 14

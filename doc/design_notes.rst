@@ -369,6 +369,100 @@ CI over its CPU budget
   and 146.0 core-minutes (22.6 and 22.4 minutes), and on an otherwise idle machine 126.4
   core-minutes (17.2 minutes).
 
+Summer bench without the counter
+  A summer seed still took 99 s of CPU at tt on the developers' machine (AMD EPYC, the
+  run's own time from its folder), and the 30 seeds are about half of CI. The bench
+  simulated the counter's 9 flops and 14 gates and a 1.54 us record whose analysed
+  period started 0.5 us after the reset release. Neither is read by any figure.
+
+  The drivers' phase inputs now come from pulse sources through 3 kOhm, about the
+  output resistance of sg13g2_dfrbpq_1 in the tt Liberty (2.2 to 4 kOhm from its delay
+  and transition slopes), with the counter's wire estimates on each phase net
+  (``bench/counter_phases.sp``). Their timing was read from a 0.3 us run of the old
+  deck at tt. The flop outputs cross half supply 1.07 ns after the clock source starts
+  to rise, 0.25 ns after clkb, with 88 ps from 20 to 80 %, and the inverted phases
+  follow 35 ps later with 41 ps edges. Each phase follows the counter's sequence, high
+  from edge k+1 to edge k+9 of the 16-clock cycle.
+
+  The counter's clock pins stay on clkb as 24.9 fF, nine CLK pins of 2.77 fF (tt
+  Liberty, mean of rise and fall). The spine to them is already in the drivers' 40 fF.
+  We compared three loads in 0.3 us runs at tt:
+
+  ===========================  ==============  ==============  =============
+  load on clkb                 rise at 50 %    fall at 50 %    per iteration
+  ===========================  ==============  ==============  =============
+  counter (old deck)           63.3166 ns      94.5130 ns      7.7 ms
+  nine kit flops, D static     63.3107 ns      94.5122 ns      6.2 ms
+  24.9 fF                      63.3163 ns      94.5133 ns      4.5 ms
+  ===========================  ==============  ==============  =============
+
+  The capacitance puts clkb's edges within 0.3 ps of the counter's at half supply,
+  closer than idle flops, which lack the counter's switching. The upper part of the
+  rising edge is faster without the counter (80 % point 12 ps earlier, 6 ps more with
+  the idle flops), because the counter's flops and gates no longer draw their current
+  from vdd while clkb rises. tap_delay_ps is therefore 12 ps shorter, the same for every
+  tap, and vdd_power_uw no longer holds the counter's own 3.9 uW.
+
+  The retiming flops cannot leave reset before the clock edge at t = 0, so with a reset
+  the taps start at 62.5 ns from the reset state, and initial conditions on the ladders
+  decay while the taps are held low. A linear model of the ladder (time constants of
+  11, 22 and 55 ns) needed initial voltages near -10 V to land on the running state at
+  62.5 ns. It also showed that initial conditions at vref/2 settle slower than the reset
+  state for the I ladder, because at t = 0 the I sum is near its minimum. The bench
+  therefore starts inside the running cycle. rst_n is high, the slave latch of each
+  retiming flop starts with its tap of state 14 (an .ic on its internal node), and the
+  ladder nodes start at the voltages that a tt run had at 1 us, one cycle later. The
+  deck fails if the taps are not in state 14 at 0.5 ns, since a stale net name in an
+  .ic is only a warning. The analysed period is 0.25 to 1.25 us.
+
+  The two cuts were measured one after the other. With the sources in place of the
+  counter and the running start, a run to 1.54 us took 66 s against 99 s. With the
+  initial voltages of the linear model (7 to 10 mV off for Q), that run gave a harmonic
+  change against the old deck of -72.7 dBc for the window starting at 0.1 us, -88.0 dBc
+  at 0.2 us and -94.7 dBc at 0.25 us. With the voltages read from that run, windows
+  starting at 0.2 and 0.25 us gave -98.3 dBc, so 0.25 us leaves room for crossings,
+  where the running state differs from tt.
+
+  Each deck was run at tt with ``signoff sim signoff/denharm.toml summer --corner tt
+  --samples 0`` and its records compared with ``python3 -m denharm.measure compare NEW
+  --reference OLD --periods 1 --reference-periods 1`` (one period each, 2026-12-23):
+
+  ====================================  ===================  ========================
+  figure                                tt                   seed 18
+  ====================================  ===================  ========================
+  largest change of H2 to H13 (phasor)  -98.3 dBc (H8 of Q)  -94.5 dBc (H8 of I)
+  change of fundamental, I and Q        0.4 and 2.4 uV       -1.1 and 4.0 uV
+  change of I/Q phase                   -0.0004 deg          -0.0007 deg
+  HD3 of sum_i, old and new             -75.06, -74.86 dBc   -74.67, -74.57 dBc
+  HD3 of sum_q, old and new             -78.33, -78.32 dBc   -74.83, -74.91 dBc
+  tap skew, old and new                 31.8, 31.0 ps        38.6, 40.1 ps
+  CPU of one run, old and new           99 s, 61 s           101 s, 55 s
+  ====================================  ===================  ========================
+
+  The mismatch draw follows the order of the instances, and the counter's transistors
+  came first in the old deck, so seed 18 of the new deck is another sample than seed
+  18 of the old one (HD3 of sum_i -71.32 dBc in the old deck), and CI's 30 seeds are 30
+  new samples. The seed column therefore compares the new deck with the old one whose
+  counter instance was moved behind the ladders, so that both draw the same values for
+  the drivers, the array and the ladders. These two runs were the decks that signoff
+  writes, with the mismatch sections and ``.option seed=18`` set by hand, because
+  ``signoff sim`` takes no single sample.
+
+  ngspice's statistics (``rusage all``) for the whole record at tt gave 4195 time
+  points, 13807 iterations and 92 s for the old deck, and 3436 points, 11043 iterations
+  and 53 s for the new one. The shorter record takes 18 % fewer points, and without the
+  counter an iteration takes 4.6 ms against 6.5 ms. The same run of the new deck took
+  53 to 62 s of CPU beside the machine's other jobs, and seed 2 took 62 s of CPU on its
+  own but 116 s of wall time inside the 30-seed run.
+
+  The 30 seeds of CI (``signoff sim signoff/denharm.toml summer --corner tt --samples 30
+  -j 1``, seeds 1 to 30 as in ``signoff run``, 2026-12-23) took 1831 s of CPU with
+  signoff's own work, 30.5 core-minutes or 61 s a seed, against about 50 core-minutes
+  for the old deck at 99 s a seed. Their runs took 55 to 134 s of wall time each while
+  other jobs shared the machine. The worst HD3 is -71.25 dBc for sum_i (seed 22) and
+  -72.97 dBc for sum_q (seed 8). The worst of the old deck's samples for sum_i was
+  -71.3 dBc (seed 18).
+
 Loop-gain operating point at ss_cold
   The amp_loop bench recomputes the operating point for each of its four AC runs. At
   ss_cold the fourth one spent over 9 minutes in gmin and source stepping. The bench
