@@ -20,7 +20,7 @@ are corners of ``scripts/crossings.toml``, which ``make crossings`` copies to
      - 1.32 V
      - 0 C
      - wcs
-     - slow (2)
+     - slow (1)
    * - ff_hot_low_supply
      - ff
      - 1.08 V
@@ -38,7 +38,7 @@ are corners of ``scripts/crossings.toml``, which ``make crossings`` copies to
      - 1.32 V
      - 85 C
      - wcs
-     - slow (2)
+     - slow (1)
 
 The passive crossings take the trim code of their resistor and capacitor corner,
 because the trim search reads the ladder's RC and the passives set it. The filter
@@ -133,17 +133,61 @@ crossings.
      - 0.26 us
      - 1.52 us
      - 0.72 us
+   * - startup, the same with rst_n held 1.5 us past 1.08 V
+     - 1.29 us
+     - 0.26 us
+     - 1.72 us
+     - 0.72 us
    * - startup, peak output current after the 1 us ramp
      - 349 uA
      - 359 uA
      - 176 uA
      - 626 uA
+   * - top, THD of the I and Q pins (at most -50 dBc)
+     - -64.6, -64.3 dBc
+     - -65.6, -66.0 dBc
+     - -68.8, -68.8 dBc
+     - -65.1, -65.2 dBc
+   * - top, fundamental of the I and Q pins (180 to 220 mV)
+     - 202.0, 202.3 mV
+     - 205.2, 205.4 mV
+     - 206.2, 206.4 mV
+     - 200.9, 201.2 mV
+   * - top, I/Q phase error (within 1 degree)
+     - -0.085 deg
+     - -0.062 deg
+     - -0.074 deg
+     - -0.069 deg
+   * - top, HD2 of the I and Q pins
+     - -65.0, -64.6 dBc
+     - -66.8, -66.8 dBc
+     - -70.8, -69.9 dBc
+     - -66.0, -65.6 dBc
+   * - top, power
+     - 0.326 mW
+     - 0.514 mW
+     - 0.334 mW
+     - 0.498 mW
+   * - top, drift of the NMOS gate and the pin over the period
+     - 0.050 mV, 13.5 uV
+     - 0.138 mV, 10.8 uV
+     - 0.134 mV, 17.7 uV
+     - 0.058 mV, 10.2 uV
 
 The settling after the 1 ms ramp is 0 at every crossing, because the output current is
-already within 10% of its final value when the ramp ends. After the 1 us ramp the
-settle window closes 1 us after the ramp, before the slow beta multiplier is up at
-ss_cold and 1.32 V, so Cab settles through rhigh (8 to 10 us) and the output current
-takes 15.3 us. This misses the 5 us aim for start-up. With the reset held 1 us past the
-ramp, so that settle falls 2 us after it, the same deck settles in 1.26 us (the bench's
-``window`` parameter set to 2 us in a copy of the run folder, also with 3 and 4 us). The tap skew is that of the extracted array, whose w3 taps
-arrive 15 to 25 ps late. The top bench was not run at the crossings.
+already within 10% of its final value when the ramp ends. When rst_n is released at the
+end of the 1 us ramp, the settle window closes 1 us later, before the slow beta
+multiplier is up at ss_cold and 1.32 V, so Cab settles through rhigh and the output
+current takes 15.3 us against the 5 us aim. With rst_n held 1.5 us after the supply
+reaches 1.08 V, as the integration rule asks, it takes 1.29 us there (startup bench
+with both cases, 2026-12-23). The tap skew is that of the extracted array, whose w3
+taps arrive 15 to 25 ps late.
+
+The top bench joined the crossings once the summer bench no longer held the counter,
+so that the counter's same-edge path into the retiming flops is still run there. Its
+rows are from ``make build/crossings/top.log`` (``signoff sim build/crossings.toml top
+--corner CROSSING --samples 0`` at each crossing, 2026-12-23, one-period deck, commit
+0acd933, slow code 1). Every binding row is met. HD2 misses the -65 dBc stretch limit at
+ss_cold_high_supply by 0.03 dB (I) and 0.4 dB (Q). That limit binds at tt only. The
+filter, amp_loop and amp_dc_state rows were run again with the slow code 1 on the same
+day and gave the figures above to the printed digits.

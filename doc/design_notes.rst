@@ -478,6 +478,12 @@ CI over its CPU budget on a slower machine
     change of each NMOS gate and of each pin over the analysed period, whose ends fall
     at the same clock phase (``settle_gate_drift_mv``, ``settle_pin_drift_uv``), so
     every corner and seed keeps one. At tt it reads 0.077 mV and 12.1 uV.
+  - The summer bench drives the drivers from sources and starts inside the running
+    cycle (next entry).
+
+  The clean-clone ``.ci/run`` of commit 9a5b02b, with the model bench, took 77.5
+  core-minutes and 13.9 minutes here, with the same verdicts. The 11 top runs took 33.4
+  minutes, the 30 summer seeds 35.4 and the model bench 4.4.
 
 Summer bench without the counter
   A summer seed still took 99 s of CPU at tt on the developers' machine (AMD EPYC, the

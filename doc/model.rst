@@ -150,8 +150,10 @@ THD against the trim code
 transient at tt, ss_cold and ff_hot (``signoff sim build/model_records.toml
 model_blocks --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/model/sweep``),
 and then the model at every code with the ladder fit of that code and that run's
-other block figures. The amplifier's HD2 and HD3 come from the code of
-``trim/codes.sp`` (7, 2 and 14) and are scaled with the amplitude at the other codes.
+other block figures. The amplifier's HD2 and HD3 come from the code that
+``trim/codes.sp`` held then (7, 2 and 14) and are scaled with the amplitude at the
+other codes. ``make trim`` has since set the ss code to 1, the filter bench's own
+choice, and this sweep was not run again.
 The table gives the worse pin's THD (dBc) and the -3 dB corner of the I ladder from
 the network AC (MHz). Every figure is in ``doc/model_sweep.csv``, with the corners of
 the fitted poles beside the AC ones (they lie 0.005 to 0.026 MHz higher).

@@ -33,7 +33,9 @@ rhigh that biases the NMOS output gate, and a second switch shorts Rf, so the ou
 rests at vcm and the coupling capacitor reaches its quiescent voltage in about 0.3 us
 instead of 8 us. The pins therefore carry no signal and no offset until 1 us after the
 reset release. At ss and 0 C the bias needs about 2.3 us after a 1 us supply ramp, so
-`rst_n` should be held at least 1 us past the end of the ramp.
+`rst_n` must be held low for at least 1.5 us after the supply reaches 1.08 V. Released
+at the end of a 1 us ramp, the output current takes 10.4 us to settle at ss_cold,
+against 1.6 us with the rule kept.
 
 ## Results
 
@@ -46,44 +48,59 @@ clean-clone `.ci/run` of 2026-12-23 (`signoff run signoff/denharm.toml`).
 | figure | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
 | THD H2 to H13, I pin | at most -50 dBc | -67.4 dBc | -66.4 dBc | -66.6 dBc | extracted summer, CI |
-| THD H2 to H13, Q pin | at most -50 dBc | -67.4 dBc | -66.0 dBc | -66.9 dBc | extracted summer, CI |
-| fundamental, I and Q pins | 180 to 220 mV | 203.5, 203.7 mV | 200.9, 201.3 mV | 205.3, 205.5 mV | extracted summer, CI |
+| THD H2 to H13, Q pin | at most -50 dBc | -67.3 dBc | -66.0 dBc | -66.9 dBc | extracted summer, CI |
+| fundamental, I and Q pins | 180 to 220 mV | 203.5, 203.7 mV | 201.9, 202.3 mV | 205.3, 205.5 mV | extracted summer, CI |
 | I/Q phase error | within 1 degree | -0.08 degree | -0.09 degree | -0.06 degree | extracted summer, CI |
 | I/Q phase error, 8 seeds at tt | within 1 degree | -0.41 degree worst (seed 5) | | | extracted summer, CI |
-| HD2 at the pins (stretch at tt) | at most -65 dBc | -68.6, -68.0 dBc | -67.1, -66.5 dBc | -67.9, -67.7 dBc | extracted summer, CI |
-| power from vdd and vref | at most 0.72 mW at tt | 0.379 mW | 0.262 mW | 0.644 mW | extracted summer, CI |
-| HD3 at the sums, 30 seeds at tt | at most -50 dBc | -71.3 dBc worst (I, seed 18) | | | extracted, CI |
-| odd harmonics H3 to H13 at the sums | none | -71.4 dBc worst (H5, I) | | | extracted, `signoff sim signoff/denharm.toml summer --corner tt --samples 0` of 2026-12-23 |
-| HD3 of the drawn array alone | at most -50 dBc | -76.3 dBc | -75.8 dBc | -76.7 dBc | extracted, `signoff run signoff/summer_array.toml` |
+| HD2 at the pins (stretch at tt) | at most -65 dBc | -68.6, -68.0 dBc | -67.1, -66.5 dBc | -68.0, -67.7 dBc | extracted summer, CI |
+| power from vdd and vref | at most 0.72 mW at tt | 0.380 mW | 0.262 mW | 0.644 mW | extracted summer, CI |
+| drift of the NMOS gate and the pin over the analysed period | none | 0.077 mV, 12.1 uV | 0.060 mV, 21.1 uV | 0.130 mV, 8.9 uV | extracted summer, CI |
+| largest change of H2 to H13 against a window 62 us later | at most -90 dBc | -100.9 dBc | -95.7 dBc | -104.5 dBc | extracted summer, `make -j3 long-run` of 2026-12-23 |
+| HD3 at the sums, 30 seeds at tt | at most -50 dBc | -71.2 dBc worst (I, seed 22) | | | extracted, CI |
+| HD3 of the drawn array alone | at most -50 dBc | -76.3 dBc | -75.8 dBc | -76.7 dBc | extracted, CI (`signoff/summer_array.toml`) |
 | filter corner, trimmed | 2.3 to 2.7 MHz | 2.479 MHz (code 7) | 2.546 MHz (code 1) | 2.471 MHz (code 14) | extracted summer, CI |
-| amplifier phase margin | at least 60 degrees | 106.4 degrees | 103.6 degrees | 111.2 degrees | extracted summer, CI |
+| amplifier phase margin | at least 60 degrees | 106.4 degrees | 103.5 degrees | 111.2 degrees | extracted summer, CI |
 | rail starts of the amplifier, spread | at most 5 mV | 0.0003 mV | 0.0005 mV | 0.0002 mV | extracted summer, CI |
 | beta-multiplier current after a ramp | at least 1 uA | 5.04 uA | 3.89 uA | 7.86 uA | schematic, CI |
-| output current settling after a 1 us ramp | none (aim 5 us) | 1.0 us | 10.4 us | 0.41 us | schematic, CI |
+| output current settling after a 1 us ramp, rst_n held 1.5 us | none (aim 5 us) | 0.83 us | 1.63 us | 0.41 us | schematic, CI |
+| the same, rst_n released at the end of the ramp | none (aim 5 us) | 1.0 us | 10.4 us | 0.41 us | schematic, CI |
+| model THD against the transistors, worse pin | at most 3 dB at tt | 0.43 dB | | | model and extracted summer, CI |
+| model THD, I and Q pins | none | -67.4, -67.8 dBc | | | model, CI |
+| model THD over every trim code | none | -66.7 to -68.0 dBc | -66.3 to -67.3 dBc | -65.9 to -67.0 dBc | model, `make model-sweep` of 2026-12-23 |
+| model I/Q phase error, 1000 samples at tt | none | 0.29 degree sigma, 0.98 degree worst | | | model, `make model-mc SEED=7` of 2026-12-23 |
 | counter bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | | | RTL, CI |
 
-The top bench analyses 1.575 to 3.575 us, 0.55 us after the settle window closes. The
-long run (`make long-run`, tt, extracted summer, 2026-12-23) compared that window with
-one 42 us later. Every harmonic H2 to H7 of the I pin agrees within 0.43 dB, and of the
-Q pin within 0.85 dB, except H6 of Q (-105.5 against -106.9 dBc). The drift behind it
-is in the tissue model, whose 4.7 nF keeps an offset from the start of the swing and
-moves the Q pin by 72 uV with 8.1 us, so `signoff/pending` keeps the item after three
-attempts.
-The settling after a 1 us ramp misses its 5 us aim at ss_cold, because the settle window
-closes before the bias is up. The crossings are in `doc/crossings.rst`, the failures met
-on the way in `doc/design_notes.rst`, and the review findings with their fixes in
+"CI" is the clean-clone `.ci/run` of 2026-12-23 on commit 9a5b02b
+(`signoff run signoff/denharm.toml` and `signoff/summer_array.toml`). The top bench
+analyses one period, 1.575 to 2.575 us, 0.55 us after the settle window closes. The
+long runs showed that window settled at every corner: each harmonic H2 to H13 of both
+pins changes by at most -95.7 dBc as a phasor against a window 62 us later, five to
+thirteen coupling time constants. The model and its records are in `doc/model.rst`, the
+crossings (top bench included) in `doc/crossings.rst`, the failures met on the way in
+`doc/design_notes.rst`, and the review findings with their fixes in
 `doc/design_review.rst`.
 
-The clean-clone `.ci/run` of 2026-12-23 on commit 6837313, with an empty HOME, exited 0.
-It gave SIGNOFF OPEN for denharm, where only the rows and parts of `signoff/pending`
-fail, and SIGNOFF PASS for summer_array. Every binding row was met at every corner and
-seed. On an otherwise idle machine it took 126.4 core-minutes of CPU and 17.2 minutes on
-8 cores, against 180 core-minutes and 30 minutes. The 11 top runs took 60 minutes and the
-30 summer seeds 60 minutes (summed run times). Two earlier runs with the same figures,
-on commits 2d0977c and 230bf82 while the long run shared the machine, took 131.6 and
-146.0 core-minutes and 22.6 and 22.4 minutes.
+The clean-clone `.ci/run` of commit 9a5b02b, with an empty HOME, exited 0. It gave
+SIGNOFF OPEN for denharm, where only the items of `signoff/pending` fail, and SIGNOFF
+PASS for summer_array. Every binding row was met at every corner and seed. On an
+otherwise idle machine with 8 cores (AMD EPYC, as `lscpu` names it) it took 77.5
+core-minutes of CPU (77.2 user, 0.3 sys) and 13.9 minutes. The run times of its
+benches, summed from their run folders:
 
-The rows that are not met and the parts that are not built yet are in `signoff/pending`.
+| bench | runs | CPU |
+|---|---|---|
+| top | 3 corners and 8 seeds | 33.4 min (2.8 to 3.4 min a run) |
+| summer | 30 seeds | 35.4 min (63 to 82 s a seed) |
+| model | tt | 4.4 min |
+| filter | 3 corners | 1.4 min |
+| amp_loop, amp_dc_state, startup | 3 corners each | 1.2 min |
+| counter, counter_reset, summer_array configuration | | under 2 min |
+
+A machine of the same kind with a 2.0 GHz Xeon took 1.9 times this CPU for an
+earlier commit, so this run would take about 147 core-minutes there, or about 74
+minutes on 2 cores.
+
+The parts that are not built yet are in `signoff/pending`.
 
 ## Tools
 
@@ -103,8 +120,10 @@ make test    # unit tests, counter benches, signoff run, and the pending list
 ```
 
 `make corners` repeats `make typ` at tt, ss_cold and ff_hot, `make mc SEED=7` runs the
-top bench with 8 fixed mismatch seeds, and `make trim` searches the trim codes again and
-rewrites `trim/codes.sp`. `.ci/run` installs what CI needs and calls `make test`.
+top bench with 8 fixed mismatch seeds, and `make trim` runs the filter bench through
+signoff at the three corners and writes the code that each picks into `trim/codes.sp`.
+Every target that simulates the array draws it first and fails when signoff fails.
+`.ci/run` installs what CI needs and calls `make test`.
 
 | target | what it does |
 |---|---|
@@ -113,5 +132,8 @@ rewrites `trim/codes.sp`. `.ci/run` installs what CI needs and calls `make test`
 | `make layout` | draws the array and runs its DRC and LVS through signoff |
 | `make pex` | the summer bench at tt on the extracted array |
 | `make picture` | redraws `doc/summer_array.png` |
-| `make -j5 crossings` | each block's shortest bench at the four crossings (outside CI) |
-| `make long-run` | the top bench at tt run on to a window 42 us later (outside CI, about 70 minutes) |
+| `make -j6 crossings` | each block's shortest bench, and the top bench, at the four crossings (outside CI) |
+| `make -j3 long-run` | the top bench run on to a window 62 us later at tt, ss_cold and ff_hot (outside CI, about 70 minutes) |
+| `make model` | the model bench at tt: block benches, the model and the top transient, written to `doc/model_tt.csv` |
+| `make model-sweep` | the model over every trim code at the three corners, written to `doc/model_sweep.csv` |
+| `make model-mc SEED=7` | 1000 fixed-seed mismatch samples of the model, written to `doc/model_mc.csv` |
