@@ -661,7 +661,9 @@ What limits the agreement between model and transistors
   The model bench at tt gave a THD of -67.34 and -67.78 dBc (I and Q) against
   -67.36 and -67.38 dBc from the top transient, an error of 0.41 dB on the Q pin
   (``signoff sim signoff/denharm.toml model --corner tt --samples 0``,
-  2026-12-23). THD at tt is HD2 with about 7 dB to spare over the odd harmonics, so
+  2026-12-23, top deck of two periods). With the one-period top deck, ``make model``
+  and the clean-clone CI of commit 9a5b02b gave -67.36 and -67.78 against -67.38 and
+  -67.35 dBc, 0.43 dB. THD at tt is HD2 with about 7 dB to spare over the odd harmonics, so
   the agreement rests on the amplifier bench:
 
   - HD2 of the I pin agrees within 0.16 dB (-68.72 against -68.57 dBc), while that of
@@ -670,8 +672,8 @@ What limits the agreement between model and transistors
     with the settle window of the top bench, and its Q amplifier gives -68.53 dBc at
     its output. The tap duty error (at most 8.8 ps) is worth at most -91 dBc of H2 for
     one tap, and H3 and H5 at the amplifier input mix into H2 far below that, so
-    neither explains the difference. What the amplifier bench leaves out is the vref and vdd ripple
-    of the running drivers and the phase at which the settle window closes on Q. It
+    neither explains the difference. What the amplifier bench leaves out is the
+    vref and vdd ripple of the running drivers and the phase at which the settle window closes on Q. It
     was not traced further.
   - H3 and H5 come from the weights, the tap and string delays and the ladder, and
     agree within 0.4 dB (H3) and 0.8 dB (H5) on the I pin. They carry the error of the

@@ -64,9 +64,10 @@ network 8 s, drivers 57 s, amplifier 38 s) while other jobs shared the machine.
 Results at tt
 -------------
 
-``signoff sim signoff/denharm.toml model --corner tt --samples 0``, 2026-12-23,
-extracted summer array, trim code 7 (the first line of ``make model``; the second
-line wrote ``doc/model_tt.csv`` from that run). The whole bench took 5 min 49 s.
+``make model`` on commit 9a5b02b, 2026-12-23, extracted summer array, trim code 7,
+with the one-period top deck (``doc/model_tt.csv``). The whole bench took 4 min 40 s,
+and the clean-clone ``.ci/run`` of the same commit printed the same figures to every
+digit in 4 min 24 s.
 
 .. list-table::
    :header-rows: 1
@@ -77,20 +78,20 @@ line wrote ``doc/model_tt.csv`` from that run). The whole bench took 5 min 49 s.
      - model, Q
      - transistors, Q
    * - THD H2 to H13
-     - -67.34 dBc
      - -67.36 dBc
-     - -67.78 dBc
      - -67.38 dBc
+     - -67.78 dBc
+     - -67.35 dBc
    * - HD2
-     - -68.72 dBc
-     - -68.57 dBc
+     - -68.75 dBc
+     - -68.59 dBc
      - -68.54 dBc
-     - -68.02 dBc
+     - -67.99 dBc
    * - HD3
-     - -75.25 dBc
-     - -75.63 dBc
-     - -79.22 dBc
-     - -78.85 dBc
+     - -75.24 dBc
+     - -75.64 dBc
+     - -79.19 dBc
+     - -78.79 dBc
    * - fundamental
      - 204.13 mV
      - 203.49 mV (top bench)
@@ -102,7 +103,7 @@ line wrote ``doc/model_tt.csv`` from that run). The whole bench took 5 min 49 s.
      -
      -
 
-``thd_error_db`` is 0.41 dB against the limit of 3 dB (row ``model_agreement``),
+``thd_error_db`` is 0.43 dB against the limit of 3 dB (row ``model_agreement``),
 and within the 1 dB aim. The block figures behind it:
 
 .. list-table::
