@@ -8,7 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+sys.path.insert(0, str(ROOT))
+
+from denharm.spice import PDK, spice_init  # noqa: E402
+
 MODELS = PDK / "libs.tech/ngspice/models"
 CODES_FILE = ROOT / "trim/codes.sp"
 
@@ -46,17 +49,6 @@ def kit_header(process, temp, vdd, vref):
         f".param process_index={PROCESS_INDEX[process]}",
         "",
     ])
-
-
-def spice_init():
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    kit_init = (PDK / "libs.tech/ngspice/.spiceinit").read_text()
-    for line in kit_init.splitlines():
-        if line.strip().startswith("osdi"):
-            path = line.split(None, 1)[1].strip().strip("'\"")
-            path = path.replace("$PDK_ROOT/$PDK", str(PDK)).replace("$PDK_ROOT", str(PDK.parent))
-            lines.append(f"osdi {path}")
-    return "\n".join(lines) + "\n"
 
 
 def bench_deck(header, netlist, codes, temp, vdd, vref):

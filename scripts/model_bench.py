@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from denharm import measure  # noqa: E402
+from denharm.spice import spice_init  # noqa: E402
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CELLS = ["johnson_counter", "square_drivers", "summer_array", "rc_ladder", "output_amp", "bias_gen"]
 MODEL_SOURCES = [ROOT / "model/denharm_model.sv", ROOT / "rtl/johnson_counter.sv"]
 
@@ -41,6 +41,16 @@ PHASE_LAG = 1.0e-9
 # Amplifier transient: the top window with a step limit for the amplifier alone
 AMP_MAX_STEP = "0.5n"
 
+# Supplies of the transient benches, as in the top bench
+SUPPLIES = """* SUPPLIES
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.5
+rground vss 0 0.5
+vreference vref_source 0 {vref}
+rreference vref_source vref 1
+creference vref 0 100n
+"""
+
 # Pin load of the benches
 LOAD = """cpin_{o} pin_{o} 0 20p
 cblock_{o} pin_{o} block_{o} 100n
@@ -57,17 +67,6 @@ class BenchError(Exception):
 
 
 # RUNS
-def spice_init():
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    kit_init = (PDK / "libs.tech/ngspice/.spiceinit").read_text()
-    for line in kit_init.splitlines():
-        if line.strip().startswith("osdi"):
-            path = line.split(None, 1)[1].strip().strip("'\"")
-            path = path.replace("$PDK_ROOT/$PDK", str(PDK)).replace("$PDK_ROOT", str(PDK.parent))
-            lines.append(f"osdi {path}")
-    return "\n".join(lines) + "\n"
-
-
 def run_ngspice(folder, name, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice_init())
@@ -416,14 +415,7 @@ def drivers_deck(corner):
 .include {ROOT}/bench/step_schedule.sp
 .option klu reltol=1e-3
 
-* SUPPLIES
-vsupply vdd_source 0 {{vdd}}
-rsupply vdd_source vdd 0.5
-rground vss 0 0.5
-vreference vref_source 0 {{vref}}
-rreference vref_source vref 1
-creference vref 0 100n
-
+{SUPPLIES}
 * CLOCK, RESET AND COUNTER OUTPUTS
 * The phases follow the counter from its reset state and reach the flops through 1 kOhm.
 vclock clk_source 0 pulse(0 {{vdd}} 20n 1n 1n 30.25n 62.5n)
@@ -545,14 +537,7 @@ xamp_{o} ladder_{o} vcm ibias_{o} settle_{o} amp_{o} amp_{o} pin_{o} vdd vss out
 .param vblock_q = 0
 .ic v(block_i)={{vblock_i}} v(block_q)={{vblock_q}}
 
-* SUPPLIES
-vsupply vdd_source 0 {{vdd}}
-rsupply vdd_source vdd 0.5
-rground vss 0 0.5
-vreference vref_source 0 {{vref}}
-rreference vref_source vref 1
-creference vref 0 100n
-
+{SUPPLIES}
 * CLEAN SINES THROUGH THE SUMMER AND LADDERS
 * Each sine has the fundamental of its output's taps, so the amplifier sees the same
 * swing and the same source impedance as in the whole circuit.
