@@ -483,7 +483,11 @@ CI over its CPU budget on a slower machine
 
   The clean-clone ``.ci/run`` of commit 9a5b02b, with the model bench, took 77.5
   core-minutes and 13.9 minutes here, with the same verdicts. The 11 top runs took 33.4
-  minutes, the 30 summer seeds 35.4 and the model bench 4.4.
+  minutes, the 30 summer seeds 35.4 and the model bench 4.4. The same run of commit
+  a1e0f06 gave the same figures in 92.7 core-minutes (top 39.3, summer 41.0, model
+  6.1), with no other job on the machine, so its speed moves by up to a fifth between
+  runs. The flow and the faults must fit in what is left of 100 core-minutes at the
+  slower of these.
 
 Summer bench without the counter
   A summer seed still took 99 s of CPU at tt on the developers' machine (AMD EPYC, the

@@ -84,8 +84,12 @@ The clean-clone `.ci/run` of commit 9a5b02b, with an empty HOME, exited 0. It ga
 SIGNOFF OPEN for denharm, where only the items of `signoff/pending` fail, and SIGNOFF
 PASS for summer_array. Every binding row was met at every corner and seed. On an
 otherwise idle machine with 8 cores (AMD EPYC, as `lscpu` names it) it took 77.5
-core-minutes of CPU (77.2 user, 0.3 sys) and 13.9 minutes. The run times of its
-benches, summed from their run folders:
+core-minutes of CPU (77.2 user, 0.3 sys) and 13.9 minutes. The same run of commit
+a1e0f06, whose scripts differ only in where the `.spiceinit` writer lives, gave the
+same figures and took 92.7 core-minutes (92.1 user, 0.3 sys) and 17.4 minutes on the
+same machine, idle too. Every bench took 15 to 38% longer in that run, so the machine's
+speed varies by that much from hour to hour. The run times of the benches of the first
+run, summed from their run folders:
 
 | bench | runs | CPU |
 |---|---|---|
@@ -97,8 +101,8 @@ benches, summed from their run folders:
 | counter, counter_reset, summer_array configuration | | under 2 min |
 
 A machine of the same kind with a 2.0 GHz Xeon took 1.9 times this CPU for an
-earlier commit, so this run would take about 147 core-minutes there, or about 74
-minutes on 2 cores.
+earlier commit, so these runs would take about 147 to 176 core-minutes there, or 74 to
+88 minutes on 2 cores.
 
 The parts that are not built yet are in `signoff/pending`.
 
