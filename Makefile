@@ -108,15 +108,15 @@ $(MODEL_RECORDS): scripts/model_records.toml
 	@mkdir -p $(BUILD)
 	cp $< $@
 
-model: counter $(SUMMER_GDS)
+model: counter gds
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0
 	$(PYTHON) scripts/model_records.py figures --folder $(BUILD)/signoff/denharm.sim.model --csv doc/model_tt.csv
 
-model-sweep: counter $(SUMMER_GDS) $(MODEL_RECORDS)
+model-sweep: counter gds $(MODEL_RECORDS)
 	$(SIGNOFF) sim $(MODEL_RECORDS) model_blocks --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(MODEL_OUT)/sweep
 	$(PYTHON) scripts/model_records.py sweep --folder $(MODEL_OUT)/sweep --csv doc/model_sweep.csv
 
-model-mc: counter $(SUMMER_GDS) $(MODEL_RECORDS)
+model-mc: counter gds $(MODEL_RECORDS)
 	$(SIGNOFF) sim $(MODEL_RECORDS) model_blocks --corner tt --samples 0 --out $(MODEL_OUT)/mc_nominal
 	$(SIGNOFF) sim $(MODEL_RECORDS) model_blocks --corner tt --samples $(MODEL_SEEDS) --seed $(SEED) -j 2 --out $(MODEL_OUT)/mc_seeds_$(SEED)
 	$(PYTHON) scripts/model_records.py mc --folder $(MODEL_OUT)/mc_nominal --seeds $(MODEL_OUT)/mc_seeds_$(SEED) \

@@ -190,12 +190,12 @@ def compare_figures(reference, record):
     return figures
 
 
-KINDS = {"top": top_figures, "summer": summer_figures, "settle": settle_figures, "compare": None}
+KINDS = {"top": top_figures, "summer": summer_figures, "settle": settle_figures}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="denharm output measurement")
-    parser.add_argument("kind", choices=sorted(KINDS))
+    parser.add_argument("kind", choices=sorted([*KINDS, "compare"]))
     parser.add_argument("wave", nargs="?", help="waveform file (default $SIGNOFF_DIR/wave.txt)")
     parser.add_argument("--periods", type=int, default=PERIODS, help="whole periods analysed")
     parser.add_argument("--early-end", type=float, help="settle: end of the early window (s)")
