@@ -87,7 +87,9 @@ otherwise idle machine with 8 cores (AMD EPYC, as `lscpu` names it) it took 77.5
 core-minutes of CPU (77.2 user, 0.3 sys) and 13.9 minutes. The same run of commit
 a1e0f06, whose scripts differ only in where the `.spiceinit` writer lives, gave the
 same figures and took 92.7 core-minutes (92.1 user, 0.3 sys) and 17.4 minutes on the
-same machine, idle too. Every bench took 15 to 38% longer in that run, so the machine's
+same machine, idle too. The run of commit a541c78 (`bash .ci/run` in a clone beside
+this tree) again gave the same figures in 92.7 core-minutes (92.4 user, 0.3 sys) and
+16.9 minutes. Every bench took 15 to 38% longer in that run, so the machine's
 speed varies by that much from hour to hour. The run times of the benches of the first
 run, summed from their run folders:
 
