@@ -12,7 +12,7 @@ SUMMER_GDS := $(BUILD)/gds/summer_array.gds
 IVERILOG_DIR := $(BUILD)/iverilog
 SHOW := grep -E '^(top|row|Not)|thd_|fund_|iq_phase|power_mw|settle'
 
-.PHONY: all counter counter-bench counter-reset summer-netlist unit typ corners mc trim crossings long-run model model-sweep model-mc test signoff clean
+.PHONY: all counter counter-bench counter-reset flow summer-netlist unit typ corners mc trim crossings long-run model model-sweep model-mc test signoff clean
 
 all: counter
 
@@ -35,6 +35,12 @@ counter-bench: $(IVERILOG_DIR)/counter_tb.vvp
 
 counter-reset: $(IVERILOG_DIR)/counter_reset_tb.vvp
 	vvp -n $<
+
+# LOGIC FLOW
+# The counter through the stock OpenROAD flow to a routed block, timed at the slow and
+# fast corners. It starts afresh in build/flow every time.
+flow:
+	bash scripts/logic_flow.sh
 
 # SUMMER NETLIST
 summer-netlist:

@@ -34,6 +34,13 @@ Icarus variable lifetime
   once only (static lifetime), so every start state after the first was judged with
   a stale value. The bench now declares and assigns separately.
 
+Stock power grid on a small core
+  The first flow run sized the core by utilisation (30%), which gave a core 44 um
+  wide. The floorplan stopped in the platform's ``pdn.tcl`` with PDN-0185
+  (insufficient width for the TopMetal1 straps, which take 40 um at an offset of
+  13.6 um). We keep the stock grid and fix the die at 100 by 100 um with a 65 um
+  core in ``flow/config.mk``.
+
 Bias generator
 --------------
 

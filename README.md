@@ -111,7 +111,8 @@ The parts that are not built yet are in `signoff/pending`.
 ## Tools
 
 The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45
-with the IHP SG13G2 models under `$PDK_ROOT`, Yosys with read_slang, Icarus Verilog and
+with the IHP SG13G2 models under `$PDK_ROOT`, Yosys with read_slang, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, Icarus Verilog and
 Python 3 with numpy and pytest, and for the drawn array KLayout (with the kit's PCells and
 DRC deck), Magic and Netgen. `signoff run` judges every row of the specification on
 the benches listed in `signoff/denharm.toml`. Its last line is the verdict, and only
@@ -143,3 +144,16 @@ Every target that simulates the array draws it first and fails when signoff fail
 | `make model` | the model bench at tt: block benches, the model and the top transient, written to `doc/model_tt.csv` |
 | `make model-sweep` | the model over every trim code at the three corners, written to `doc/model_sweep.csv` |
 | `make model-mc SEED=7` | 1000 fixed-seed mismatch samples of the model, written to `doc/model_mc.csv` |
+| `make flow` | the counter through the stock OpenROAD flow, routed and timed at the slow and fast corners |
+
+`make flow` runs `scripts/logic_flow.sh`, which is also the `counter_flow` bench. It
+takes `rtl/johnson_counter.sv` through OpenROAD-flow-scripts (`$FLOW_HOME`) on
+sg13g2_stdcell with a 62.5 ns clock, using the configuration and SDC in `flow/`, and
+writes everything under `build/flow/`. The routed block is then timed in OpenSTA with
+RCX parasitics and the SDC's 5% derates, once with the slow Liberty (1.08 V, 125 C)
+and once with the fast one (1.32 V, -40 C). The script prints the detailed router's
+violation count and the worst setup and hold slack at each corner, where recovery and
+removal on the reset count as setup and hold. `signoff sim signoff/denharm.toml
+counter_flow --corner tt` of 2026-12-23 gave 0 violations, 28.49 and 0.30 ns at slow
+and 30.09 and 0.12 ns at fast. The script took 52 s of CPU (38.4 user, 14.0 sys) from
+a clean `build/flow` on an 8-core AMD EPYC machine shared with other jobs.
