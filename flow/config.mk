@@ -13,8 +13,10 @@ STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
-export LIB_FILES = $(SLOW_LIB_FILES)   # synthesis
 export HOLD_SLACK_MARGIN = 0.1
+
+# SYNTHESIS
+export LIB_FILES = $(SLOW_LIB_FILES)
 
 # FLOORPLAN
 # The stock power grid's TopMetal1 straps need a core at least 54 um wide. The
