@@ -155,5 +155,5 @@ and once with the fast one (1.32 V, -40 C). The script prints the detailed route
 violation count and the worst setup and hold slack at each corner, where recovery and
 removal on the reset count as setup and hold. `signoff sim signoff/denharm.toml
 counter_flow --corner tt` of 2026-12-23 gave 0 violations, 28.49 and 0.30 ns at slow
-and 30.09 and 0.12 ns at fast. The script took 52 s of CPU (38.4 user, 14.0 sys) from
+and 30.09 and 0.12 ns at fast. The script took 49 s of CPU (35.2 user, 13.6 sys) from
 a clean `build/flow` on an 8-core AMD EPYC machine shared with other jobs.
