@@ -12,7 +12,7 @@ SUMMER_GDS := $(BUILD)/gds/summer_array.gds
 IVERILOG_DIR := $(BUILD)/iverilog
 SHOW := grep -E '^(top|row|Not)|thd_|fund_|iq_phase|power_mw|settle'
 
-.PHONY: all counter counter-bench counter-reset summer-netlist unit typ corners mc trim crossings long-run model model-sweep model-mc test signoff clean
+.PHONY: all counter counter-bench counter-reset summer-netlist unit typ corners mc trim crossings long-run model model-sweep model-mc noise test signoff clean
 
 all: counter
 
@@ -121,6 +121,19 @@ model-mc: counter gds $(MODEL_RECORDS)
 	$(SIGNOFF) sim $(MODEL_RECORDS) model_blocks --corner tt --samples $(MODEL_SEEDS) --seed $(SEED) -j 2 --out $(MODEL_OUT)/mc_seeds_$(SEED)
 	$(PYTHON) scripts/model_records.py mc --folder $(MODEL_OUT)/mc_nominal --seeds $(MODEL_OUT)/mc_seeds_$(SEED) \
 	  --samples $(MODEL_SAMPLES) --seed $(SEED) --csv doc/model_mc.csv
+
+# NOISE
+# Output noise of both pins by .noise about one held state of the cycle, and the check that
+# the kit's resistors make noise and its capacitors none, outside CI. --schematic keeps
+# the schematic summer, because the extracted array needs KLU and KLU breaks .noise.
+NOISE_CONFIG := $(BUILD)/noise.toml
+
+$(NOISE_CONFIG): scripts/noise.toml
+	@mkdir -p $(BUILD)
+	cp $< $@
+
+noise: $(NOISE_CONFIG)
+	$(SIGNOFF) sim $(NOISE_CONFIG) passive_noise noise --corner tt,ss_cold,ff_hot --samples 0 --schematic -j 2
 
 # SIGN-OFF
 signoff: counter

@@ -143,3 +143,4 @@ Every target that simulates the array draws it first and fails when signoff fail
 | `make model` | the model bench at tt: block benches, the model and the top transient, written to `doc/model_tt.csv` |
 | `make model-sweep` | the model over every trim code at the three corners, written to `doc/model_sweep.csv` |
 | `make model-mc SEED=7` | 1000 fixed-seed mismatch samples of the model, written to `doc/model_mc.csv` |
+| `make noise` | output noise of both pins by `.noise` on the schematic blocks, taps held in one state, at tt, ss_cold and ff_hot, and the check that the kit's resistors make noise (outside CI, under a minute) |
