@@ -145,6 +145,7 @@ Every target that simulates the array draws it first and fails when signoff fail
 | `make model-sweep` | the model over every trim code at the three corners, written to `doc/model_sweep.csv` |
 | `make model-mc SEED=7` | 1000 fixed-seed mismatch samples of the model, written to `doc/model_mc.csv` |
 | `make flow` | the counter through the stock OpenROAD flow, routed and timed at the slow and fast corners |
+| `make noise` | output noise of both pins by `.noise` on the schematic blocks, taps held in one state, at tt, ss_cold and ff_hot, and the check that the kit's resistors make noise (outside CI, under a minute) |
 
 `make flow` runs `scripts/logic_flow.sh`, which is also the `counter_flow` bench. It
 takes `rtl/johnson_counter.sv` through OpenROAD-flow-scripts (`$FLOW_HOME`) on
