@@ -90,6 +90,12 @@ foreach channel i q
   let loop_mag = mag(loop)
   let loop_phase = 180/pi*cph(loop)
   settype notype loop_mag loop_phase
+
+  * LOOP GAIN DATA FOR THE PLOTS
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_{$channel}.txt loop_mag loop_phase
+
   meas ac ugf when loop_mag=1 fall=1
   meas ac phase_at_ugf find loop_phase when loop_mag=1 fall=1
   meas ac gain_2mhz find loop_mag at=2e6
