@@ -12,7 +12,7 @@ SUMMER_GDS := $(BUILD)/gds/summer_array.gds
 IVERILOG_DIR := $(BUILD)/iverilog
 SHOW := grep -E '^(top|row|Not)|thd_|fund_|iq_phase|power_mw|settle'
 
-.PHONY: all counter counter-bench counter-reset summer-netlist unit typ corners mc trim crossings long-run model model-sweep model-mc test signoff clean
+.PHONY: all counter counter-bench counter-reset summer-netlist unit typ corners mc trim crossings long-run model model-sweep model-mc plots test signoff clean
 
 all: counter
 
@@ -121,6 +121,15 @@ model-mc: counter gds $(MODEL_RECORDS)
 	$(SIGNOFF) sim $(MODEL_RECORDS) model_blocks --corner tt --samples $(MODEL_SEEDS) --seed $(SEED) -j 2 --out $(MODEL_OUT)/mc_seeds_$(SEED)
 	$(PYTHON) scripts/model_records.py mc --folder $(MODEL_OUT)/mc_nominal --seeds $(MODEL_OUT)/mc_seeds_$(SEED) \
 	  --samples $(MODEL_SAMPLES) --seed $(SEED) --csv doc/model_mc.csv
+
+# DATASHEET PLOTS
+# The top bench at tt and the amplifier loops at three corners, then the plots in doc/plots
+# from those runs and the model records.
+plots: counter gds
+	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) amp_loop --corner tt,ss_cold,ff_hot --samples 0 -j 2
+	$(PYTHON) scripts/datasheet_plots.py --top $(BUILD)/signoff/denharm.sim.top/spec/top/tt \
+	  --loop $(foreach corner,tt ss_cold ff_hot,$(BUILD)/signoff/denharm.sim.amp_loop/spec/amp_loop/$(corner))
 
 # SIGN-OFF
 signoff: counter

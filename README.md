@@ -143,3 +143,4 @@ Every target that simulates the array draws it first and fails when signoff fail
 | `make model` | the model bench at tt: block benches, the model and the top transient, written to `doc/model_tt.csv` |
 | `make model-sweep` | the model over every trim code at the three corners, written to `doc/model_sweep.csv` |
 | `make model-mc SEED=7` | 1000 fixed-seed mismatch samples of the model, written to `doc/model_mc.csv` |
+| `make plots` | the top bench at tt and the amplifier loops at tt, ss_cold and ff_hot, then the plots in `doc/plots/` drawn by `scripts/datasheet_plots.py` |
