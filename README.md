@@ -146,6 +146,7 @@ Every target that simulates the array draws it first and fails when signoff fail
 | `make model-mc SEED=7` | 1000 fixed-seed mismatch samples of the model, written to `doc/model_mc.csv` |
 | `make flow` | the counter through the stock OpenROAD flow, routed and timed at the slow and fast corners |
 | `make noise` | output noise of both pins by `.noise` on the schematic blocks, taps held in one state, at tt, ss_cold and ff_hot, and the check that the kit's resistors make noise (outside CI, under a minute) |
+| `make plots` | the top bench at tt and the amplifier loops at tt, ss_cold and ff_hot, then the plots in `doc/plots/` drawn by `scripts/datasheet_plots.py` |
 
 `make flow` runs `scripts/logic_flow.sh`, which is also the `counter_flow` bench. It
 takes `rtl/johnson_counter.sv` through OpenROAD-flow-scripts (`$FLOW_HOME`) on
