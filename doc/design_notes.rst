@@ -55,6 +55,17 @@ Mirror error without cascodes
   0.7 V) and moved 2.4% per 100 mV even at L = 4u. NMOS cascodes on the core and on
   both outputs, biased from a quarter-current branch, fixed it.
 
+Start-up branch not needed in simulation
+  While the planted faults were chosen, the start-up branch was taken out of the bias
+  (MS3 removed, and in a second try MS2's gate moved to pbias). The startup bench
+  still met bias_startup at tt, ss_cold and ff_hot, with the same currents. A deck
+  outside the project (the cell at ss_cold, supply at 1.08 V, the core started at
+  zero current by ``.ic``) gave 0.15 uA after 10 us and the full 3.91 uA after 100
+  us without MS3, against 3.91 uA at 10 us with it. The zero-current state is
+  therefore not stable in the kit's models, and leakage alone starts the core in
+  tens of microseconds. The start-up branch sets how fast it starts, but no bench
+  shows that it is needed, so no planted fault is aimed at it.
+
 Output amplifier and ladder
 ---------------------------
 
@@ -697,3 +708,35 @@ What limits the agreement between model and transistors
     transistors need not follow at the ends of the trim range.
   - Both runs analyse the same window, 0.55 us after the settle window, and share the
     slow drift of the tissue model's 4.7 nF, which lies below -95 dBc.
+
+Noise bench
+-----------
+
+.noise needs an AC source
+  The first noise deck had no AC value on any source, and ``.noise`` stopped with
+  "ac input not found". The reference source carries ``ac 1`` as the nominal input,
+  which no figure reads, because the figures are output noise.
+
+One-point noise result
+  A ``.noise`` run of one frequency leaves a scalar, so ``onoise_spectrum[0]``
+  failed with "indexing a scalar". The deck reads the vector without an index.
+
+Figures lost to the next analysis
+  ``let`` writes into the current plot, which the next analysis replaces. The deck
+  prints each figure right after its own analysis.
+
+Faults
+------
+
+Compensation slips that move no row
+  The planned fault for the model was the Miller capacitor at a wrong size, caught by
+  the phase margin. On the amp_loop bench at tt (extracted summer, 2026-12-23) the
+  margin stayed at 87.7 degrees with a tenth of the capacitor, 68.6 degrees with a
+  hundredth, 119.4 degrees with ten times, 77.5 degrees with ten times the nulling
+  resistor and 105.2 degrees with a tenth of Cab. The loop phase stays between -100 and -40
+  degrees from 100 kHz to beyond 100 MHz (``doc/plots/loop_gain.png``), so no
+  plausible sizing slip breaks the 60 degree row. What such a slip does move is the loop gain at 2 MHz, which the model
+  reads and which the class-AB stage's HD2 needs to be at least 4. That bound is now a
+  row of its own (amp_loop_gain, at every corner), and the fault is the capacitor at
+  three times its size (2.4 pF), which gives 2.7, 2.1 and 3.7 at tt, ss_cold and
+  ff_hot.

@@ -15,6 +15,10 @@ each pin through 1 kOhm.
  vref 0.8 V ─────────────────────────────────► square_drivers, bias_gen (vcm = vref/2) ─────────────────────────────┘
 ```
 
+The datasheet (`doc/datasheet.md`) gives the pins, the figures over every corner with
+their view and run, the trim codes, the noise estimate, start-up and the integration
+notes.
+
 ## Blocks
 
 | cell | file | content |
@@ -60,6 +64,7 @@ clean-clone `.ci/run` of 2026-12-23 (`signoff run signoff/denharm.toml`).
 | HD3 of the drawn array alone | at most -50 dBc | -76.3 dBc | -75.8 dBc | -76.7 dBc | extracted, CI (`signoff/summer_array.toml`) |
 | filter corner, trimmed | 2.3 to 2.7 MHz | 2.479 MHz (code 7) | 2.546 MHz (code 1) | 2.471 MHz (code 14) | extracted summer, CI |
 | amplifier phase margin | at least 60 degrees | 106.4 degrees | 103.5 degrees | 111.2 degrees | extracted summer, CI |
+| amplifier loop gain at 2 MHz | at least 4 | 7.48 | 5.72 | 10.30 | extracted summer, CI |
 | rail starts of the amplifier, spread | at most 5 mV | 0.0003 mV | 0.0005 mV | 0.0002 mV | extracted summer, CI |
 | beta-multiplier current after a ramp | at least 1 uA | 5.04 uA | 3.89 uA | 7.86 uA | schematic, CI |
 | output current settling after a 1 us ramp, rst_n held 1.5 us | none (aim 5 us) | 0.83 us | 1.63 us | 0.41 us | schematic, CI |
@@ -69,6 +74,8 @@ clean-clone `.ci/run` of 2026-12-23 (`signoff run signoff/denharm.toml`).
 | model THD over every trim code | none | -66.7 to -68.0 dBc | -66.3 to -67.3 dBc | -65.9 to -67.0 dBc | model, `make model-sweep` of 2026-12-23 |
 | model I/Q phase error, 1000 samples at tt | none | 0.29 degree sigma, 0.98 degree worst | | | model, `make model-mc SEED=7` of 2026-12-23 |
 | counter bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | | | RTL, CI |
+| routed counter: router violations, setup and hold slack at the slow and fast Liberty | 0, at least 0 ns | 0; 28.49, 0.30 ns; 30.09, 0.12 ns | | | routed, CI |
+| output noise density at 1 MHz, each pin | none | 76.8 nV/sqrt(Hz) | 70.5 nV/sqrt(Hz) | 88.4 nV/sqrt(Hz) | schematic, `make noise` of 2026-12-23 (estimate) |
 
 "CI" is the clean-clone `.ci/run` of 2026-12-23 on commit 9a5b02b
 (`signoff run signoff/denharm.toml` and `signoff/summer_array.toml`). The top bench
@@ -106,7 +113,20 @@ A machine of the same kind with a 2.0 GHz Xeon took 1.9 times this CPU for an
 earlier commit, so these runs would take about 147 to 176 core-minutes there, or 74 to
 88 minutes on 2 cores.
 
-The parts that are not built yet are in `signoff/pending`.
+Every part of the specification is built, and `signoff/pending` is empty.
+
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the
+project. Its first lines say that it is a deliberate test bug. The clean-clone run of
+CI caught all four.
+
+| fault | configuration | caught by |
+|---|---|---|
+| the port texts of the tap_q2 and tap_q3 buses exchanged in the layout | `signoff/summer_array.toml` | LVS |
+| the amplifier's Miller capacitor at three times its size (2.4 pF), which moves the loop gain that the model reads | `signoff/denharm.toml` | amp_loop_gain: 2.7, 2.1 and 3.7 at tt, ss_cold and ff_hot, against at least 4 |
+| the gates of the amplifier's input pair exchanged, so the feedback turns positive | `signoff/denharm.toml` | amp_one_dc_state: 1041 to 1285 mV against at most 5 mV |
+| one term of stage 0's majority vote dropped in the counter | `signoff/denharm.toml` | counter_bench: 17 failed checks |
 
 ## Tools
 
