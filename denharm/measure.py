@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import shlex
 import sys
 from pathlib import Path
 
@@ -11,6 +12,18 @@ PERIODS = 2
 SAMPLES_PER_PERIOD = 1024
 HIGHEST = 17
 THD_HARMONICS = range(2, 14)
+
+
+def post_periods(post):
+    """Analysed periods named on a post line such as 'python3 -m denharm.measure top --periods 1'."""
+    words = shlex.split(post)
+    periods = PERIODS
+    for number, word in enumerate(words):
+        if word == "--periods":
+            periods = int(words[number + 1])
+        elif word.startswith("--periods="):
+            periods = int(word.split("=", 1)[1])
+    return periods
 
 
 class MeasureError(Exception):

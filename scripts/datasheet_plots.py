@@ -3,7 +3,6 @@ import argparse
 import csv
 import math
 import re
-import shlex
 import sys
 import tomllib
 from pathlib import Path
@@ -112,14 +111,7 @@ def top_periods():
     posts = [bench.get("post", "") for bench in config.get("bench", []) if bench.get("name") == "top"]
     if not posts:
         raise PlotError(f"{shown(CONFIG)}: no top bench with a post line")
-    words = shlex.split(posts[0])
-    periods = measure.PERIODS
-    for number, word in enumerate(words):
-        if word == "--periods":
-            periods = int(words[number + 1])
-        elif word.startswith("--periods="):
-            periods = int(word.split("=", 1)[1])
-    return periods
+    return measure.post_periods(posts[0])
 
 
 def read_csv(path, text_columns, number_columns):

@@ -3,7 +3,6 @@ import argparse
 import math
 import os
 import re
-import shlex
 import subprocess
 import sys
 import tomllib
@@ -488,14 +487,7 @@ def window():
     post = [bench.get("post", "") for bench in config.get("bench", []) if bench.get("name") == "top"]
     if not post:
         raise BenchError("signoff/denharm.toml has no top bench with a post line")
-    words = shlex.split(post[0])
-    periods = measure.PERIODS
-    for n, word in enumerate(words):
-        if word == "--periods":
-            periods = int(words[n + 1])
-        elif word.startswith("--periods="):
-            periods = int(word.split("=", 1)[1])
-    return stop, periods
+    return stop, measure.post_periods(post[0])
 
 
 def spice_number(text):

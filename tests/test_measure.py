@@ -209,3 +209,16 @@ def test_compare_command_fails_on_a_garbled_reference():
     )
     assert run.returncode != 0
     assert " = " not in run.stdout
+
+
+def test_post_periods():
+    assert measure.post_periods("python3 -m denharm.measure top --periods 1") == 1
+    assert measure.post_periods("python3 -m denharm.measure top --periods=3") == 3
+    assert measure.post_periods("python3 -m denharm.measure top") == measure.PERIODS
+
+
+def test_post_periods_garbled():
+    with pytest.raises(IndexError):
+        measure.post_periods("python3 -m denharm.measure top --periods")
+    with pytest.raises(ValueError):
+        measure.post_periods("python3 -m denharm.measure top --periods one")
