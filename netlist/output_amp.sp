@@ -23,7 +23,7 @@ xpm2 gp mir vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 xpo out gp vdd vdd sg13_lv_pmos w=32u l=0.2u ng=16 ad=10.9p as=10.9p pd=64.7u ps=64.7u    $ 80 uA, 16 mirror units
 xno out gn vss vss sg13_lv_nmos w=40u l=0.5u ng=16 ad=13.6p as=13.6p pd=80.7u ps=80.7u    $ 80 uA, 16 replica units, long for low DIBL
 xcab gp gn cap_cmim w=63.2u l=63.2u                                                        $ 6 pF, 18 times the NMOS gate load, so 0.95 of gp reaches gn
-xrab nrep gn vss rhigh w=0.5u l=179.2u                                                     $ 530 kOhm, 50 kHz corner with Cab
+xrab nrep gn vss rhigh w=0.5u l=179.2u                                                     $ 580 kOhm at tt, 46 kHz corner with Cab
 
 * SETTLE SWITCHES
 * On through reset and for 1 us after it. The closed loop moves gp against gn, so Cab

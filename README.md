@@ -77,7 +77,7 @@ clean-clone `.ci/run` of 2026-12-23 (`signoff run signoff/denharm.toml`).
 | routed counter: router violations, setup and hold slack at the slow and fast Liberty | 0, at least 0 ns | 0; 28.49, 0.30 ns; 30.09, 0.12 ns | | | routed, CI |
 | output noise density at 1 MHz, each pin | none | 76.8 nV/sqrt(Hz) | 70.5 nV/sqrt(Hz) | 88.4 nV/sqrt(Hz) | schematic, `make noise` of 2026-12-23 (estimate) |
 
-"CI" is the clean-clone `.ci/run` of 2026-12-23 on commit 9a5b02b
+"CI" is the clean-clone `.ci/run` of 2026-12-23 on commit a3a9d75
 (`signoff run signoff/denharm.toml` and `signoff/summer_array.toml`). The top bench
 analyses one period, 1.575 to 2.575 us, 0.55 us after the settle window closes. The
 long runs showed that window settled at every corner: each harmonic H2 to H13 of both
@@ -87,33 +87,49 @@ crossings (top bench included) in `doc/crossings.rst`, the failures met on the w
 `doc/design_notes.rst`, and the review findings with their fixes in
 `doc/design_review.rst`.
 
-The clean-clone `.ci/run` of commit 9a5b02b, with an empty HOME, exited 0. It gave
-SIGNOFF OPEN for denharm, where only the items of `signoff/pending` fail, and SIGNOFF
-PASS for summer_array. Every binding row was met at every corner and seed. On an
-otherwise idle machine with 8 cores (AMD EPYC, as `lscpu` names it) it took 77.5
-core-minutes of CPU (77.2 user, 0.3 sys) and 13.9 minutes. The same run of commit
-a1e0f06, whose scripts differ only in where the `.spiceinit` writer lives, gave the
-same figures and took 92.7 core-minutes (92.1 user, 0.3 sys) and 17.4 minutes on the
-same machine, idle too. The run of commit a541c78 (`bash .ci/run` in a clone beside
-this tree) again gave the same figures in 92.7 core-minutes (92.4 user, 0.3 sys) and
-16.9 minutes. Every bench took 15 to 38% longer in that run, so the machine's
-speed varies by that much from hour to hour. The run times of the benches of the first
-run, summed from their run folders:
+The clean-clone `.ci/run` of commit a3a9d75 (`git clone`, then `bash .ci/run` with an
+empty HOME) exited 0 with SIGNOFF PASS for denharm and for summer_array. Every row was
+met at every corner and seed, and all four planted faults were caught. On an
+otherwise idle machine with 8 cores (AMD EPYC, as `lscpu` names it, one thread a
+core) it took 86.8 core-minutes of CPU (86.3 user, 0.5 sys) and 15.3 minutes. The run
+of commit 819972e, the same benches and figures before the datasheet, took 71.9
+core-minutes (71.5 user, 0.4 sys) and 13.2 minutes. Earlier commits without the flow
+and the faults took 77.5 and 92.7 core-minutes with the same figures, so this
+machine's speed varies by about a fifth from hour to hour. The run times of the
+benches of the run of commit a3a9d75, from the times of their run folders (one
+single-threaded process a run):
 
 | bench | runs | CPU |
 |---|---|---|
-| top | 3 corners and 8 seeds | 33.4 min (2.8 to 3.4 min a run) |
-| summer | 30 seeds | 35.4 min (63 to 82 s a seed) |
-| model | tt | 4.4 min |
-| filter | 3 corners | 1.4 min |
-| amp_loop, amp_dc_state, startup | 3 corners each | 1.2 min |
-| counter, counter_reset, summer_array configuration | | under 2 min |
+| top | 3 corners and 8 seeds | 38.8 min (3.4 to 3.6 min a run) |
+| summer | 30 seeds | 36.6 min (64 to 85 s a seed) |
+| model | tt | 4.6 min |
+| filter | 3 corners | 1.8 min |
+| counter_flow | once | 0.7 min |
+| amp_loop, amp_dc_state, startup | 3 corners each | 1.1 min |
+| faults (three in denharm, one in summer_array) | each row again at its corners | under 1 min (16 and 4 s of wall time) |
+| counter, counter_reset, summer_array configuration | | about 1 min |
 
 A machine of the same kind with a 2.0 GHz Xeon took 1.9 times this CPU for an
-earlier commit, so these runs would take about 147 to 176 core-minutes there, or 74 to
-88 minutes on 2 cores.
+earlier commit, so these runs would take about 137 to 165 core-minutes there, or 69 to
+83 minutes on 2 cores.
 
 Every part of the specification is built, and `signoff/pending` is empty.
+
+## Release check
+
+`signoff run signoff/denharm.toml --release` and `signoff run
+signoff/summer_array.toml --release` were run once, in the clean clone of commit
+a3a9d75 after its `.ci/run`, on 2026-12-23. Both printed SIGNOFF PASS and exited 0.
+
+- denharm: lock, spec (26 of 26 items, every binding row at every corner and seed) and
+  faults (3 of 3) passed. logic, liberty, arcs and reference were not applicable,
+  because the IP has no Liberty and its rows judge the benches. rebuilt was not
+  applicable (no committed view is rebuilt) and goals too (no goal has a bound).
+- summer_array: lock, DRC, LVS, extraction, spec (HD3 of the extracted array, 2 of 2)
+  and faults (1 of 1) passed. lef, rebuilt and goals were not applicable.
+
+No row was listed as unmet, and `signoff/pending` is empty.
 
 ## Planted faults
 

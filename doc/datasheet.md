@@ -61,7 +61,7 @@ Every figure below names its view and its run.
 - **RTL** and **routed**: the counter's RTL in Icarus, and the counter routed by the
   stock OpenROAD flow.
 
-"CI" is the clean-clone `.ci/run` of 2026-12-23 on commit 9a8d2bb, which runs
+"CI" is the clean-clone `.ci/run` of 2026-12-23 on commit a3a9d75, which runs
 `signoff run signoff/denharm.toml` and `signoff run signoff/summer_array.toml`. Figures
 are after trim.
 
