@@ -152,7 +152,8 @@ findings 11 to 25 name their own run.
        and starts inside the running cycle; every corner, seed and row is kept
      - README (CPU of the clean-clone run, each bench and the processor)
      - 77.5 core-minutes and 13.9 minutes on 8 cores (AMD EPYC), model bench in
-       (clean-clone ``.ci/run`` of commit 9a5b02b, 2026-12-23)
+       (clean-clone ``.ci/run`` of commit 9a5b02b, 2026-12-23); 86.8 core-minutes and
+       15.3 minutes with the flow and the faults (commit a3a9d75, 2026-12-23)
    * - 17
      - trim/codes.sp held code 2 at ss, searched on the schematic array, while the
        filter bench picks code 1 on the extracted array
@@ -195,7 +196,8 @@ findings 11 to 25 name their own run.
        changed by -88.8 dBc
      - README (CPU of the clean-clone run)
      - 77.5 core-minutes and 13.9 minutes on 8 cores (AMD EPYC), model bench in
-       (clean-clone ``.ci/run`` of commit 9a5b02b, 2026-12-23)
+       (clean-clone ``.ci/run`` of commit 9a5b02b, 2026-12-23); 86.8 core-minutes and
+       15.3 minutes with the flow and the faults (commit a3a9d75, 2026-12-23)
    * - 22
      - ``make trim`` and the filter bench searched different netlists and supplies
      - serious
@@ -205,10 +207,14 @@ findings 11 to 25 name their own run.
    * - 23
      - A ladder resistor slip is re-centred by the trim search, so it makes no fault
      - serious
-     - the fault that moves a model figure will aim at the amplifier's compensation,
-       which no trim re-centres
-     - not built yet (listed in signoff/pending)
-     - none yet
+     - the fault that moves a model figure is the amplifier's Miller capacitor at three
+       times its size, which no trim re-centres. No sizing slip of the compensation
+       broke the 60 degree phase margin, so the loop gain at 2 MHz, which the model
+       reads, got a row of its own (at least 4, every corner)
+     - faults (amp_loop_gain at tt, ss_cold and ff_hot)
+     - caught at all three corners, 2.7, 2.1 and 3.7 against at least 4, and 7.48, 5.72
+       and 10.30 without the fault (clean-clone ``.ci/run`` of commit a3a9d75,
+       2026-12-23)
    * - 24
      - A model that draws only weights and tap delays gives an I/Q spread five to ten
        times narrower than the transistors
