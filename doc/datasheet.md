@@ -2,14 +2,14 @@
 
 denharm is a quadrature 1 MHz sine source for a wearable bio-impedance chip on IHP
 SG13G2. It delivers I and Q sinusoids of 200 mV peak at two pins, Q lagging I by 90
-degrees, with THD below -65 dBc at every corner. The sines are made by digital
-harmonic cancellation. A self-correcting 16-state Johnson counter at 16 MHz gives
-sixteen phases 22.5 degrees apart. Flip-flops retime seven of them for each output,
-and square drivers switch each tap between ground and vref. Each output sums its
-taps through rppd strings whose conductances follow 1, 0.9239, 0.7071 and 0.3827,
-which cancels every odd harmonic below the 15th. A third-order RC ladder with a 4-bit
-trim takes H15 and H17 down, and an inverting two-stage class-AB amplifier drives
-each pin through 1 kOhm.
+degrees, with THD below -65 dBc at the three corners and below -64 dBc at the
+crossings of the ranges. The sines are made by digital harmonic cancellation. A
+self-correcting 16-state Johnson counter at 16 MHz gives sixteen phases 22.5 degrees
+apart. Flip-flops retime seven of them for each output, and square drivers switch each
+tap between ground and vref. Each output sums its taps through rppd strings whose
+conductances follow 1, 0.9239, 0.7071 and 0.3827, which cancels every odd harmonic
+below the 15th. A third-order RC ladder with a 4-bit trim takes H15 and H17 down, and
+an inverting two-stage class-AB amplifier drives each pin through 1 kOhm.
 
 ```
  clk 16 MHz ─► johnson_counter ─16 phases─► square_drivers ─14 taps─► summer_array ─sum_i─► rc_ladder ─► output_amp ─► out_i
@@ -99,9 +99,9 @@ are those of the running state.
 
 The four crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V,
 and the passives against the transistors both ways) meet every binding row, and the
-loop gain at 2 MHz is 6.1 to 9.9 there. HD2 at slow, cold and 1.32 V is -65.0 and
--64.6 dBc, beyond the stretch limit, which binds at tt only (`doc/crossings.rst`,
-`make -j3 crossings` of 2026-12-23).
+loop gain at 2 MHz is 6.1 to 9.9 there. THD is -64.3 dBc at worst (Q pin, slow,
+cold and 1.32 V), where HD2 is -65.0 and -64.6 dBc, beyond the stretch limit, which
+binds at tt only (`doc/crossings.rst`, `make -j3 crossings` of 2026-12-23).
 
 ## Mismatch
 
