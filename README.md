@@ -93,7 +93,9 @@ met at every corner and seed, and all four planted faults were caught. On an
 otherwise idle machine with 8 cores (AMD EPYC, as `lscpu` names it, one thread a
 core) it took 86.8 core-minutes of CPU (86.3 user, 0.5 sys) and 15.3 minutes. The run
 of commit 819972e, the same benches and figures before the datasheet, took 71.9
-core-minutes (71.5 user, 0.4 sys) and 13.2 minutes. Earlier commits without the flow
+core-minutes (71.5 user, 0.4 sys) and 13.2 minutes, and the run of commit 64258fc,
+which changes only documents and one netlist comment after a3a9d75, gave the same
+verdicts and figures in 94.9 core-minutes (94.3 user, 0.6 sys) and 17.4 minutes. Earlier commits without the flow
 and the faults took 77.5 and 92.7 core-minutes with the same figures, so this
 machine's speed varies by about a fifth from hour to hour. The run times of the
 benches of the run of commit a3a9d75, from the times of their run folders (one
@@ -111,8 +113,8 @@ single-threaded process a run):
 | counter, counter_reset, summer_array configuration | | about 1 min |
 
 A machine of the same kind with a 2.0 GHz Xeon took 1.9 times this CPU for an
-earlier commit, so these runs would take about 137 to 165 core-minutes there, or 69 to
-83 minutes on 2 cores.
+earlier commit, so these runs would take about 137 to 180 core-minutes there, or 69 to
+90 minutes on 2 cores.
 
 Every part of the specification is built, and `signoff/pending` is empty.
 
