@@ -89,16 +89,16 @@ crossings (top bench included) in `doc/crossings.rst`, the failures met on the w
 
 The clean-clone `.ci/run` of commit a3a9d75 (`git clone`, then `bash .ci/run` with an
 empty HOME) exited 0 with SIGNOFF PASS for denharm and for summer_array. Every row was
-met at every corner and seed, and all four planted faults were caught. On an
-otherwise idle machine with 8 cores (AMD EPYC, as `lscpu` names it, one thread a
-core) it took 86.8 core-minutes of CPU (86.3 user, 0.5 sys) and 15.3 minutes. The run
-of commit 819972e, the same benches and figures before the datasheet, took 71.9
-core-minutes (71.5 user, 0.4 sys) and 13.2 minutes, and the run of commit 64258fc,
-which changes only documents and one netlist comment after a3a9d75, gave the same
-verdicts and figures in 94.9 core-minutes (94.3 user, 0.6 sys) and 17.4 minutes. Earlier commits without the flow
-and the faults took 77.5 and 92.7 core-minutes with the same figures, so this
-machine's speed varies by about a fifth from hour to hour. The run times of the
-benches of the run of commit a3a9d75, from the times of their run folders (one
+met at every corner and seed, and all four planted faults were caught. On an otherwise
+idle machine with 8 cores (AMD EPYC, as `lscpu` names it, one thread a core) it took
+86.8 core-minutes of CPU (86.3 user, 0.5 sys) and 15.3 minutes. The run of commit
+819972e, the same benches and figures before the datasheet, took 71.9 core-minutes
+(71.5 user, 0.4 sys) and 13.2 minutes, and the run of commit 64258fc, which changes
+only documents and one netlist comment after a3a9d75, gave the same verdicts and
+figures in 94.9 core-minutes (94.3 user, 0.6 sys) and 17.4 minutes. Earlier commits
+without the flow and the faults took 77.5 and 92.7 core-minutes with the same figures,
+so this machine's speed varies by up to a third from hour to hour. The run times of
+the benches of the run of commit a3a9d75, from the times of their run folders (one
 single-threaded process a run):
 
 | bench | runs | CPU |
