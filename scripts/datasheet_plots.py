@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from denharm import measure  # noqa: E402
+from denharm.spice import CODE_NAMES, CODES_FILE, trim_code  # noqa: E402
 
 CONFIG = ROOT / "signoff/denharm.toml"
 LIMITS = ROOT / "signoff/denharm.limits.toml"
@@ -154,14 +155,11 @@ def read_loop(path):
 
 def trim_codes():
     """Chosen code of each corner, from trim/codes.sp and the corners' process_index."""
-    path = need_file(ROOT / "trim/codes.sp")
-    text = path.read_text()
-    by_index = {}
-    for index, name in enumerate(["typical", "slow", "fast"]):
-        found = re.search(rf"^\.param\s+trim_code_{name}\s*=\s*(\d+)\s*$", text, re.M)
-        if not found:
-            raise PlotError(f"{shown(path)}: no trim_code_{name}")
-        by_index[index] = int(found.group(1))
+    path = need_file(CODES_FILE)
+    try:
+        by_index = {index: trim_code(index, path) for index in CODE_NAMES}
+    except ValueError as error:
+        raise PlotError(str(error)) from None
     limits = tomllib.loads(need_file(LIMITS).read_text())
     codes = {}
     for corner in limits.get("corner", []):

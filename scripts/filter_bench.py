@@ -10,10 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from denharm.spice import PDK, spice_init  # noqa: E402
+from denharm.spice import CODES_FILE, PDK, spice_init  # noqa: E402
 
 MODELS = PDK / "libs.tech/ngspice/models"
-CODES_FILE = ROOT / "trim/codes.sp"
 
 TARGET_MHZ = 2.5
 SEARCH_TEMP = 27

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from denharm import measure  # noqa: E402
-from denharm.spice import spice_init  # noqa: E402
+from denharm.spice import spice_init, trim_code  # noqa: E402
 
 CELLS = ["johnson_counter", "square_drivers", "summer_array", "rc_ladder", "output_amp", "bias_gen"]
 MODEL_SOURCES = [ROOT / "model/denharm_model.sv", ROOT / "rtl/johnson_counter.sv"]
@@ -115,19 +115,13 @@ class Corner:
         self.vref = float(os.environ.get("SIGNOFF_VREF", "0.8"))
         self.process_index = int(float(os.environ.get("SIGNOFF_PROCESS_INDEX", "0")))
         self.seed = os.environ.get("SIGNOFF_SEED", "")
-        self.code = trim_code(self.process_index)
+        try:
+            self.code = trim_code(self.process_index)
+        except ValueError as error:
+            raise BenchError(str(error)) from None
 
     def preamble(self, title):
         return f"{title}\n.include {self.header}\n.include {self.netlist}\n.include {ROOT}/trim/codes.sp\n"
-
-
-def trim_code(process_index):
-    text = (ROOT / "trim/codes.sp").read_text()
-    names = {0: "trim_code_typical", 1: "trim_code_slow", 2: "trim_code_fast"}
-    found = re.search(rf"\.param\s+{names[process_index]}\s*=\s*(\d+)", text)
-    if not found:
-        raise BenchError(f"trim/codes.sp holds no {names[process_index]}")
-    return int(found.group(1))
 
 
 def trim_sources(vdd_expr="vdd"):
