@@ -507,6 +507,17 @@ CI over its CPU budget on a slower machine
   runs. The flow and the faults must fit in what is left of 100 core-minutes at the
   slower of these.
 
+  With the flow, the faults and the datasheet, the clean-clone run of commit 551c623
+  took 83.7 core-minutes and 15.3 minutes on the EPYC machine and 170.5 core-minutes
+  and 32.1 minutes on the Xeon one, with the same figures. There a top run took 6.5
+  to 7 minutes with eight at once and 5.2 minutes alone, and a summer seed about 2.5
+  minutes; the top and summer benches are about 152 of the 170.5 core-minutes. Even
+  if none of their simulated time before the analysed period were needed, which is
+  about 61 % of a top run and 20 % of a summer seed, the run would still need about
+  144 core-minutes there. No cut of simulated time that no figure reads brings that
+  machine to 100. The budget is met on the EPYC machines of the recorded runs and not
+  on the Xeon one, and the README gives both figures.
+
 Summer bench without the counter
   A summer seed still took 99 s of CPU at tt on the developers' machine (AMD EPYC, the
   run's own time from its folder), and the 30 seeds are about half of CI. The bench

@@ -154,7 +154,9 @@ findings 11 to 25 name their own run.
      - 77.5 core-minutes and 13.9 minutes on 8 cores (AMD EPYC), model bench in
        (clean-clone ``.ci/run`` of commit 9a5b02b, 2026-12-23); 86.8 core-minutes and
        15.3 minutes with the flow and the faults (commit a3a9d75, 2026-12-23), and 94.9
-       core-minutes and 17.4 minutes for commit 64258fc, which changes only documents and a comment
+       core-minutes and 17.4 minutes for commit 64258fc, which changes only documents and a comment;
+       83.7 core-minutes and 15.3 minutes for commit 551c623, and 170.5 core-minutes and 32.1
+       minutes for the same commit on 8 cores of a 2.0 GHz Xeon, over the budget there
    * - 17
      - trim/codes.sp held code 2 at ss, searched on the schematic array, while the
        filter bench picks code 1 on the extracted array
@@ -199,7 +201,9 @@ findings 11 to 25 name their own run.
      - 77.5 core-minutes and 13.9 minutes on 8 cores (AMD EPYC), model bench in
        (clean-clone ``.ci/run`` of commit 9a5b02b, 2026-12-23); 86.8 core-minutes and
        15.3 minutes with the flow and the faults (commit a3a9d75, 2026-12-23), and 94.9
-       core-minutes and 17.4 minutes for commit 64258fc, which changes only documents and a comment
+       core-minutes and 17.4 minutes for commit 64258fc, which changes only documents and a comment;
+       83.7 core-minutes and 15.3 minutes for commit 551c623, and 170.5 core-minutes and 32.1
+       minutes for the same commit on 8 cores of a 2.0 GHz Xeon, over the budget there
    * - 22
      - ``make trim`` and the filter bench searched different netlists and supplies
      - serious

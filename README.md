@@ -78,7 +78,8 @@ clean-clone `.ci/run` of 2026-12-23 (`signoff run signoff/denharm.toml`).
 | output noise density at 1 MHz, each pin | none | 76.8 nV/sqrt(Hz) | 70.5 nV/sqrt(Hz) | 88.4 nV/sqrt(Hz) | schematic, `make noise` of 2026-12-23 (estimate) |
 
 "CI" is the clean-clone `.ci/run` of 2026-12-23 on commit a3a9d75
-(`signoff run signoff/denharm.toml` and `signoff/summer_array.toml`). The top bench
+(`signoff run signoff/denharm.toml` and `signoff/summer_array.toml`); the same run of
+commit 551c623 gave the same figures. The top bench
 analyses one period, 1.575 to 2.575 us, 0.55 us after the settle window closes. The
 long runs showed that window settled at every corner: each harmonic H2 to H13 of both
 pins changes by at most -95.7 dBc as a phasor against a window 62 us later, five to
@@ -87,19 +88,21 @@ crossings (top bench included) in `doc/crossings.rst`, the failures met on the w
 `doc/design_notes.rst`, and the review findings with their fixes in
 `doc/design_review.rst`.
 
-The clean-clone `.ci/run` of commit a3a9d75 (`git clone`, then `bash .ci/run` with an
-empty HOME) exited 0 with SIGNOFF PASS for denharm and for summer_array. Every row was
-met at every corner and seed, and all four planted faults were caught. On an otherwise
-idle machine with 8 cores (AMD EPYC, as `lscpu` names it, one thread a core) it took
-86.8 core-minutes of CPU (86.3 user, 0.5 sys) and 15.3 minutes. The run of commit
-819972e, the same benches and figures before the datasheet, took 71.9 core-minutes
-(71.5 user, 0.4 sys) and 13.2 minutes, and the run of commit 64258fc, which changes
-only documents and one netlist comment after a3a9d75, gave the same verdicts and
-figures in 94.9 core-minutes (94.3 user, 0.6 sys) and 17.4 minutes. Earlier commits
-without the flow and the faults took 77.5 and 92.7 core-minutes with the same figures,
-so this machine's speed varies by up to a third from hour to hour. The run times of
-the benches of the run of commit a3a9d75, from the times of their run folders (one
-single-threaded process a run):
+The clean-clone `.ci/run` of commit 551c623 (`git clone`, then `bash .ci/run` with an
+empty HOME), on 2026-12-23, exited 0 with SIGNOFF PASS for denharm and for
+summer_array. Every row was met at every corner and seed, and all four planted faults
+were caught. On an otherwise idle machine with 8 cores (AMD EPYC, as `lscpu` names it,
+one thread a core) it took 83.7 core-minutes of CPU (83.2 user, 0.5 sys) and 15.3
+minutes; its 11 top runs took 36.1 minutes (3.2 to 3.4 a run) and its 30 summer seeds
+35.2 (63 to 77 s a seed). The run of commit a3a9d75 took 86.8 core-minutes (86.3 user,
+0.5 sys) and 15.3 minutes on such a machine, the run of commit 819972e, the same
+benches and figures before the datasheet, 71.9 core-minutes (71.5 user, 0.4 sys) and
+13.2 minutes, and the run of commit 64258fc 94.9 core-minutes (94.3 user, 0.6 sys) and
+17.4 minutes, all with the same verdicts and figures. Earlier commits without the flow
+and the faults took 77.5 and 92.7 core-minutes with the same figures, so the speed of
+these machines varies by up to a third from run to run. The run times of the benches
+of the run of commit a3a9d75, from the times of their run folders (one single-threaded
+process a run):
 
 | bench | runs | CPU |
 |---|---|---|
@@ -112,17 +115,24 @@ single-threaded process a run):
 | faults (three in denharm, one in summer_array) | each row again at its corners | under 1 min (16 and 4 s of wall time) |
 | counter, counter_reset, summer_array configuration | | about 1 min |
 
-A machine of the same kind with a 2.0 GHz Xeon took 1.9 times this CPU for an
-earlier commit, so these runs would take about 137 to 180 core-minutes there, or 69 to
-90 minutes on 2 cores.
+On a machine of the same kind with 8 cores of a 2.0 GHz Intel Xeon (`lscpu`: "Intel(R)
+Xeon(R) Processor", one thread a core), the clean-clone run of commit 551c623 took
+170.5 core-minutes (170.2 user, 0.7 sys) and 32.1 minutes, with the same verdicts and
+figures: a top run took 6.5 to 7 minutes there with eight at once, and 5.2 minutes
+alone. So the 100 core-minutes hold on the EPYC machines and not on that Xeon, which is
+about 1.9 times slower a core. Two cores of that Xeon would need about 70 to 85
+minutes, inside CI's 120; two cores at half that speed would not
+(`doc/design_notes.rst`, "CI over its CPU budget on a slower machine").
 
 Every part of the specification is built, and `signoff/pending` is empty.
 
 ## Release check
 
 `signoff run signoff/denharm.toml --release` and `signoff run
-signoff/summer_array.toml --release` were run once, in the clean clone of commit
-a3a9d75 after its `.ci/run`, on 2026-12-23. Both printed SIGNOFF PASS and exited 0.
+signoff/summer_array.toml --release` were run in the clean clone of commit a3a9d75
+after its `.ci/run`, and again in the clean clone of commit 551c623, the last commit
+with a change outside the documents, after its `.ci/run`, both on 2026-12-23. Each run
+printed SIGNOFF PASS and exited 0, and both listed the same items.
 
 - denharm: lock, spec (26 of 26 items, every binding row at every corner and seed) and
   faults (3 of 3) passed. logic, liberty, arcs and reference were not applicable,

@@ -62,8 +62,8 @@ Every figure below names its view and its run.
   stock OpenROAD flow.
 
 "CI" is the clean-clone `.ci/run` of 2026-12-23 on commit a3a9d75, which runs
-`signoff run signoff/denharm.toml` and `signoff run signoff/summer_array.toml`. Figures
-are after trim.
+`signoff run signoff/denharm.toml` and `signoff run signoff/summer_array.toml`; the same
+run of commit 551c623 gave the same figures. Figures are after trim.
 
 ## Electrical characteristics
 
