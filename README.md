@@ -120,9 +120,11 @@ Xeon(R) Processor", one thread a core), the clean-clone run of commit 551c623 to
 170.5 core-minutes (170.2 user, 0.7 sys) and 32.1 minutes, with the same verdicts and
 figures: a top run took 6.5 to 7 minutes there with eight at once, and 5.2 minutes
 alone. So the 100 core-minutes hold on the EPYC machines and not on that Xeon, which is
-about 1.9 times slower a core. Two cores of that Xeon would need about 70 to 85
-minutes, inside CI's 120; two cores at half that speed would not
-(`doc/design_notes.rst`, "CI over its CPU budget on a slower machine").
+about 1.9 times slower a core. A 2-core machine at half the EPYC's speed would need
+about 72 to 95 minutes (twice the 71.9 to 94.9 core-minutes of the recorded runs,
+shared by 2 cores), and two cores of that Xeon about 70 to 85 minutes, both inside
+CI's 120; two cores at half the Xeon's speed would not (`doc/design_notes.rst`, "CI
+over its CPU budget on a slower machine").
 
 Every part of the specification is built, and `signoff/pending` is empty.
 
