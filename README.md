@@ -94,7 +94,9 @@ summer_array. Every row was met at every corner and seed, and all four planted f
 were caught. On an otherwise idle machine with 8 cores (AMD EPYC, as `lscpu` names it,
 one thread a core) it took 83.7 core-minutes of CPU (83.2 user, 0.5 sys) and 15.3
 minutes; its 11 top runs took 36.1 minutes (3.2 to 3.4 a run) and its 30 summer seeds
-35.2 (63 to 77 s a seed). The run of commit a3a9d75 took 86.8 core-minutes (86.3 user,
+35.2 (63 to 77 s a seed). The run of commit 19b503f, which changes only documents
+after 551c623, gave the same verdicts and figures in 82.2 core-minutes (81.7 user, 0.5
+sys) and 14.7 minutes. The run of commit a3a9d75 took 86.8 core-minutes (86.3 user,
 0.5 sys) and 15.3 minutes on such a machine, the run of commit 819972e, the same
 benches and figures before the datasheet, 71.9 core-minutes (71.5 user, 0.4 sys) and
 13.2 minutes, and the run of commit 64258fc 94.9 core-minutes (94.3 user, 0.6 sys) and
