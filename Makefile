@@ -19,7 +19,7 @@ all: counter
 # COUNTER
 counter: $(COUNTER_SPICE)
 
-$(COUNTER_SPICE): rtl/johnson_counter.sv scripts/counter_netlist.py
+$(COUNTER_SPICE): rtl/band_decoder.sv rtl/johnson_counter.sv scripts/counter_netlist.py
 	$(PYTHON) scripts/counter_netlist.py --out $@
 
 $(IVERILOG_DIR)/counter_tb.vvp: rtl/johnson_counter.sv tb/johnson_counter_tb.sv

@@ -1,4 +1,4 @@
-.subckt rc_ladder in out trim0 trim1 trim2 trim3 vss
+.subckt rc_ladder in out trim0 trim1 trim2 trim3 fast_c0 fast_c1 fast_c2 vss
 
 * Each capacitor is 0.80 of nominal fixed plus a binary bank of units at 0.031 of nominal,
 * so code 0 gives 0.80 and code 15 gives 1.26. The summer's Thevenin resistance is R1.

@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 from denharm import measure  # noqa: E402
 from denharm.spice import spice_init, trim_code  # noqa: E402
 
-CELLS = ["johnson_counter", "square_drivers", "summer_array", "rc_ladder", "output_amp", "bias_gen"]
-MODEL_SOURCES = [ROOT / "model/denharm_model.sv", ROOT / "rtl/johnson_counter.sv"]
+CELLS = ["johnson_counter", "square_drivers", "summer_array", "rc_ladder", "rc_ladder_scaled", "output_amp", "bias_gen"]
+MODEL_SOURCES = [ROOT / "model/denharm_model.sv", ROOT / "rtl/band_decoder.sv", ROOT / "rtl/johnson_counter.sv"]
 
 F0 = 1.0e6
 OMEGA0 = 2 * math.pi * F0

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from denharm import measure  # noqa: E402
 
-MODEL_SOURCES = [ROOT / "model/denharm_model.sv", ROOT / "rtl/johnson_counter.sv"]
+MODEL_SOURCES = [ROOT / "model/denharm_model.sv", ROOT / "rtl/band_decoder.sv", ROOT / "rtl/johnson_counter.sv"]
 CODES = range(16)
 F0 = 1.0e6
 
