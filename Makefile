@@ -5,6 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/denharm.toml
 SEED ?= 7
 SAMPLES ?= 8
+BAND ?= 6
 
 BUILD := build
 COUNTER_SPICE := $(BUILD)/netlist/johnson_counter.sp
@@ -12,7 +13,7 @@ SUMMER_GDS := $(BUILD)/gds/summer_array.gds
 IVERILOG_DIR := $(BUILD)/iverilog
 SHOW := grep -E '^(top|row|Not)|thd_|fund_|iq_phase|power_mw|settle'
 
-.PHONY: all counter counter-bench counter-reset flow summer-netlist unit typ corners mc trim crossings long-run model model-sweep model-mc noise plots test signoff clean
+.PHONY: all counter counter-bench counter-reset flow summer-netlist unit typ corners mc trim plan crossings long-run model model-sweep model-mc noise plots test signoff clean
 
 all: counter
 
@@ -54,7 +55,7 @@ unit:
 # Every target that simulates the array builds it and the counter first. The shell runs
 # with pipefail, so a signoff run that fails or measures nothing fails the target too.
 typ: counter gds
-	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0 | $(SHOW)
+	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0 --at band=$(BAND) | $(SHOW)
 
 corners: counter gds
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) top --corner $$corner --samples 0 | $(SHOW) || exit 1; done
@@ -64,6 +65,18 @@ mc: counter gds
 
 trim: gds
 	$(PYTHON) scripts/filter_bench.py --write
+
+# FREQUENCY PLAN
+# The top bench at every point and corner, outside CI (make plan), recorded in doc/plan.csv
+# with its misses. PLAN_JOBS runs share the machine.
+PLAN_BANDS := 0,1,2,3,4,5,6,7,8,9
+PLAN_JOBS ?= 4
+
+plan: counter gds
+	rm -rf $(BUILD)/plan
+	$(SIGNOFF) sim $(CONFIG) top --corner tt,ss_cold,ff_hot --samples 0 --at band=$(PLAN_BANDS) -j $(PLAN_JOBS) \
+	  --out $(BUILD)/plan > $(BUILD)/plan.log 2>&1
+	$(PYTHON) scripts/plan_records.py --folder $(BUILD)/plan --csv doc/plan.csv
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the ranges, outside CI (make -j5 crossings).

@@ -6,6 +6,12 @@ noise: output noise of both pins, with the taps held in one state of the cycle
 * so the summer's source resistance and its noise are the same in every state.
 
 .include $ROOT/trim/codes.sp
+.include $ROOT/bench/band_plan.sp
+.include $ROOT/bench/band_controls.sp
+.csparam f0 = {f0}
+.csparam wide_stop = {10*f0}
+.csparam band_from = {f0 - 500}
+.csparam band_to = {f0 + 500}
 
 * SUPPLIES
 * The reference is ideal, so its own noise is not in the figures. Its ac 1 is there only
@@ -43,21 +49,21 @@ xsummer tap_i0 tap_i1 tap_i2 tap_i3 tap_i4 tap_i5 tap_i6
 + tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6 sum_i sum_q vss summer_array
 
 * LADDERS AT THE CORNER'S TRIM CODE
-xladder_i sum_i ladder_i trim0 trim1 trim2 trim3 vss rc_ladder
-xladder_q sum_q ladder_q trim0 trim1 trim2 trim3 vss rc_ladder
+xladder_i sum_i ladder_i trim0 trim1 trim2 trim3 fast_c0 fast_c1 fast_c2 vss rc_ladder
+xladder_q sum_q ladder_q trim0 trim1 trim2 trim3 fast_c0 fast_c1 fast_c2 vss rc_ladder
+xscaled_i sum_i scaled_i trim0 trim1 trim2 trim3 slow_c0 slow_c1 slow_c2 slow_c3 slow_c4 vss rc_ladder_scaled
+xscaled_q sum_q scaled_q trim0 trim1 trim2 trim3 slow_c0 slow_c1 slow_c2 slow_c3 slow_c4 vss rc_ladder_scaled
 vtrim0 trim0 vss {vdd*trim_bit0}
 vtrim1 trim1 vss {vdd*trim_bit1}
 vtrim2 trim2 vss {vdd*trim_bit2}
 vtrim3 trim3 vss {vdd*trim_bit3}
 
-* SETTLE SWITCHES OFF
-vsettle settle vss 0
-rsettle_i settle settle_i 2k
-rsettle_q settle settle_q 2k
-
 * AMPLIFIERS IN THEIR CLOSED LOOPS
-xamp_i ladder_i vcm ibias_i settle_i amp_i amp_i pin_i vdd vss output_amp
-xamp_q ladder_q vcm ibias_q settle_q amp_q amp_q pin_q vdd vss output_amp
+* The band controls and the open settle switches come from bench/band_controls.sp.
+xamp_i ladder_i scaled_i vcm ibias_i settle settle_boost rin_fast rin_slow
++ rf_sel0 rf_sel1 rf_sel2 rf_sel3 rf_sel4 bias_seg0 bias_seg1 bias_seg2 amp_i amp_i pin_i vdd vss output_amp
+xamp_q ladder_q scaled_q vcm ibias_q settle settle_boost rin_fast rin_slow
++ rf_sel0 rf_sel1 rf_sel2 rf_sel3 rf_sel4 bias_seg0 bias_seg1 bias_seg2 amp_q amp_q pin_q vdd vss output_amp
 
 * PIN LOADS
 cpin_i pin_i 0 20p
@@ -92,23 +98,24 @@ let vcm_mv = 1e3*v(vcm)
 print pin_dc_i_mv pin_dc_q_mv vcm_mv
 
 * The signal is the nominal 200 mV peak fundamental, 141.4 mV rms.
+let f0_khz = f0/1e3
+print f0_khz
 foreach channel i q
-  * Density at 1 MHz, with every device's part written for the post script
-  noise v(pin_$channel) vreference lin 1 1meg 1meg 1
+  * Density at f0, with every device's part written for the post script
+  noise v(pin_$channel) vreference lin 1 $&f0 $&f0 1
   write noise_parts_{$channel}.raw
-  let noise_1mhz_{$channel}_nv = 1e9*onoise_spectrum
+  let noise_f0_{$channel}_nv = 1e9*onoise_spectrum
   let snr_1hz_{$channel}_db = 20*log10(0.2/sqrt(2)/onoise_spectrum)
-  print noise_1mhz_{$channel}_nv snr_1hz_{$channel}_db
+  print noise_f0_{$channel}_nv snr_1hz_{$channel}_db
 
-  * A square-wave demodulator at 1 MHz also takes in the noise near 3, 5, 7 and 9 MHz,
-  * so the wide figure runs to 10 MHz. It starts at 1 kHz, since the noise below that lies
-  * far from every one of those bands.
-  noise v(pin_$channel) vreference dec 20 1k 10meg
-  let noise_1k_10meg_{$channel}_uv = 1e6*onoise_total
-  print noise_1k_10meg_{$channel}_uv
+  * A square-wave demodulator at f0 also takes in the noise near 3, 5, 7 and 9 f0, so
+  * the wide figure runs to 10 f0. It starts at 1 kHz, below every one of those bands.
+  noise v(pin_$channel) vreference dec 20 1k $&wide_stop
+  let noise_1k_10f0_{$channel}_uv = 1e6*onoise_total
+  print noise_1k_10f0_{$channel}_uv
 
-  * Integrated over the 1 kHz band around 1 MHz
-  noise v(pin_$channel) vreference lin 11 999.5k 1000.5k
+  * Integrated over the 1 kHz band around f0
+  noise v(pin_$channel) vreference lin 11 $&band_from $&band_to
   let snr_1khz_{$channel}_db = 20*log10(0.2/sqrt(2)/onoise_total)
   print snr_1khz_{$channel}_db
 end

@@ -58,6 +58,20 @@ rsettle_fast_held settle_source_fast_held settle_fast_held 2k
 vsettle_slow_held settle_source_slow_held 0 pwl(0 0 {min(ramp_slow, fall_slow - 1n)} {vdd*min(1, fall_slow/ramp_slow)} {fall_slow} {vdd*min(1, fall_slow/ramp_slow)} {fall_slow + 1n} 0)
 rsettle_slow_held settle_source_slow_held settle_slow_held 2k
 
+* PAIR CONTROLS
+* The 1 MHz pair is selected by a static decoder output, which follows the supply, and
+* its input switch closes as the settle window ends.
+vselect_fast select_fast 0 pwl(0 0 {ramp_fast} {vdd})
+vselect_slow select_slow 0 pwl(0 0 {ramp_slow} {vdd})
+vrin_fast rin_source_fast 0 pwl(0 0 {ramp_fast + window} 0 {ramp_fast + window + 1n} {vdd})
+rrin_fast rin_source_fast rin_fast 2k
+vrin_slow rin_source_slow 0 pwl(0 0 {ramp_slow + window} 0 {ramp_slow + window + 1n} {vdd})
+rrin_slow rin_source_slow rin_slow 2k
+vrin_fast_held rin_source_fast_held 0 pwl(0 0 {fall_fast} 0 {fall_fast + 1n} {vdd})
+rrin_fast_held rin_source_fast_held rin_fast_held 2k
+vrin_slow_held rin_source_slow_held 0 pwl(0 0 {fall_slow} 0 {fall_slow + 1n} {vdd})
+rrin_slow_held rin_source_slow_held rin_slow_held 2k
+
 * FAST COPY
 xbias_fast ibias_i_fast ibias_q_fast vcm_fast vdd_fast vref_fast 0 bias_gen
 vbias_i_fast amp_bias_i_fast ibias_i_fast 0
@@ -71,8 +85,10 @@ rladder_q_fast half_fast ladder_q_fast 24k
 
 vamp_i_fast vdd_fast amp_vdd_i_fast 0
 vamp_q_fast vdd_fast amp_vdd_q_fast 0
-xamp_i_fast ladder_i_fast vcm_fast amp_bias_i_fast settle_fast out_i_fast out_i_fast pin_i_fast amp_vdd_i_fast 0 output_amp
-xamp_q_fast ladder_q_fast vcm_fast amp_bias_q_fast settle_fast out_q_fast out_q_fast pin_q_fast amp_vdd_q_fast 0 output_amp
+xamp_i_fast ladder_i_fast ladder_i_fast vcm_fast amp_bias_i_fast settle_fast 0 rin_fast 0
++ 0 select_fast 0 0 0 0 0 0 out_i_fast out_i_fast pin_i_fast amp_vdd_i_fast 0 output_amp
+xamp_q_fast ladder_q_fast ladder_q_fast vcm_fast amp_bias_q_fast settle_fast 0 rin_fast 0
++ 0 select_fast 0 0 0 0 0 0 out_q_fast out_q_fast pin_q_fast amp_vdd_q_fast 0 output_amp
 
 vpin_i_fast pin_i_fast load_i_fast 0
 cpin_i_fast load_i_fast 0 20p
@@ -102,8 +118,10 @@ rladder_q_slow half_slow ladder_q_slow 24k
 
 vamp_i_slow vdd_slow amp_vdd_i_slow 0
 vamp_q_slow vdd_slow amp_vdd_q_slow 0
-xamp_i_slow ladder_i_slow vcm_slow amp_bias_i_slow settle_slow out_i_slow out_i_slow pin_i_slow amp_vdd_i_slow 0 output_amp
-xamp_q_slow ladder_q_slow vcm_slow amp_bias_q_slow settle_slow out_q_slow out_q_slow pin_q_slow amp_vdd_q_slow 0 output_amp
+xamp_i_slow ladder_i_slow ladder_i_slow vcm_slow amp_bias_i_slow settle_slow 0 rin_slow 0
++ 0 select_slow 0 0 0 0 0 0 out_i_slow out_i_slow pin_i_slow amp_vdd_i_slow 0 output_amp
+xamp_q_slow ladder_q_slow ladder_q_slow vcm_slow amp_bias_q_slow settle_slow 0 rin_slow 0
++ 0 select_slow 0 0 0 0 0 0 out_q_slow out_q_slow pin_q_slow amp_vdd_q_slow 0 output_amp
 
 vpin_i_slow pin_i_slow load_i_slow 0
 cpin_i_slow load_i_slow 0 20p
@@ -133,8 +151,10 @@ rladder_q_fast_held half_fast_held ladder_q_fast_held 24k
 
 vamp_i_fast_held vdd_fast_held amp_vdd_i_fast_held 0
 vamp_q_fast_held vdd_fast_held amp_vdd_q_fast_held 0
-xamp_i_fast_held ladder_i_fast_held vcm_fast_held amp_bias_i_fast_held settle_fast_held out_i_fast_held out_i_fast_held pin_i_fast_held amp_vdd_i_fast_held 0 output_amp
-xamp_q_fast_held ladder_q_fast_held vcm_fast_held amp_bias_q_fast_held settle_fast_held out_q_fast_held out_q_fast_held pin_q_fast_held amp_vdd_q_fast_held 0 output_amp
+xamp_i_fast_held ladder_i_fast_held ladder_i_fast_held vcm_fast_held amp_bias_i_fast_held settle_fast_held 0 rin_fast_held 0
++ 0 select_fast 0 0 0 0 0 0 out_i_fast_held out_i_fast_held pin_i_fast_held amp_vdd_i_fast_held 0 output_amp
+xamp_q_fast_held ladder_q_fast_held ladder_q_fast_held vcm_fast_held amp_bias_q_fast_held settle_fast_held 0 rin_fast_held 0
++ 0 select_fast 0 0 0 0 0 0 out_q_fast_held out_q_fast_held pin_q_fast_held amp_vdd_q_fast_held 0 output_amp
 
 vpin_i_fast_held pin_i_fast_held load_i_fast_held 0
 cpin_i_fast_held load_i_fast_held 0 20p
@@ -164,8 +184,10 @@ rladder_q_slow_held half_slow_held ladder_q_slow_held 24k
 
 vamp_i_slow_held vdd_slow_held amp_vdd_i_slow_held 0
 vamp_q_slow_held vdd_slow_held amp_vdd_q_slow_held 0
-xamp_i_slow_held ladder_i_slow_held vcm_slow_held amp_bias_i_slow_held settle_slow_held out_i_slow_held out_i_slow_held pin_i_slow_held amp_vdd_i_slow_held 0 output_amp
-xamp_q_slow_held ladder_q_slow_held vcm_slow_held amp_bias_q_slow_held settle_slow_held out_q_slow_held out_q_slow_held pin_q_slow_held amp_vdd_q_slow_held 0 output_amp
+xamp_i_slow_held ladder_i_slow_held ladder_i_slow_held vcm_slow_held amp_bias_i_slow_held settle_slow_held 0 rin_slow_held 0
++ 0 select_slow 0 0 0 0 0 0 out_i_slow_held out_i_slow_held pin_i_slow_held amp_vdd_i_slow_held 0 output_amp
+xamp_q_slow_held ladder_q_slow_held ladder_q_slow_held vcm_slow_held amp_bias_q_slow_held settle_slow_held 0 rin_slow_held 0
++ 0 select_slow 0 0 0 0 0 0 out_q_slow_held out_q_slow_held pin_q_slow_held amp_vdd_q_slow_held 0 output_amp
 
 vpin_i_slow_held pin_i_slow_held load_i_slow_held 0
 cpin_i_slow_held load_i_slow_held 0 20p

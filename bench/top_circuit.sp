@@ -1,17 +1,14 @@
 .include $ROOT/netlist/denharm.sp
 .include $ROOT/trim/codes.sp
+.include $ROOT/bench/band_plan.sp
 .include $ROOT/bench/reset_ramp.sp
 .include $ROOT/bench/step_schedule.sp
 
 * SOLVER
 .option method=gear klu reltol=1e-3 gminsteps=0
 
-* The operating point is the counter's reset state, with the amplifiers muted near
-* vcm. The 100 nF capacitors are charged to vcm through .ic on their far plates, set
-* from a first operating point, because charging them through the load takes ms.
-.param vac_i = 0
-.param vac_q = 0
-.ic v(ac_i)={vac_i} v(ac_q)={vac_q}
+* The operating point is the counter's reset state with the amplifiers muted at their
+* DC level, which is the level that they run at, so the 100 nF starts charged to it.
 
 * SUPPLIES AND REFERENCE
 vvdd vdd_src 0 {vdd}
@@ -22,11 +19,17 @@ rvref vref_src vref 1
 cvref vref 0 100n
 
 * CLOCK AND RESET
-vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
+vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n {tclk/2 - 1n} {tclk})
 rclk clk_src clk 50
-xrst rst_n reset_ramp release=75n
+xrst rst_n reset_ramp release={20n + 0.88*tclk}  $ between two counter edges
 
-xsteps 0 step_schedule edge=20n  $ breakpoints through every clock edge
+xsteps 0 step_schedule edge=20n half={tclk/2}  $ breakpoints through every clock edge
+
+* BAND CODE
+vband0 band0 0 {vdd*band_bit0}
+vband1 band1 0 {vdd*band_bit1}
+vband2 band2 0 {vdd*band_bit2}
+vband3 band3 0 {vdd*band_bit3}
 
 * TRIM CODE OF THIS PROCESS CORNER
 vtrim0 trim0 0 {vdd*trim_bit0}
@@ -34,7 +37,7 @@ vtrim1 trim1 0 {vdd*trim_bit1}
 vtrim2 trim2 0 {vdd*trim_bit2}
 vtrim3 trim3 0 {vdd*trim_bit3}
 
-xdut clk rst_n trim0 trim1 trim2 trim3 out_i out_q vdd vref vss denharm
+xdut clk rst_n trim0 trim1 trim2 trim3 band0 band1 band2 band3 out_i out_q vdd vref vss denharm
 
 * PIN LOADS
 cpin_i out_i 0 20p

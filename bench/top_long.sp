@@ -2,13 +2,6 @@ denharm top, long record: the top bench run on to a second window 62 us later
 .include $ROOT/bench/top_circuit.sp
 
 .control
-op
-let vac_i_op = v(out_i) - v(xdut.vcm)
-let vac_q_op = v(out_q) - v(xdut.vcm)
-alterparam vac_i = $&vac_i_op
-alterparam vac_q = $&vac_q_op
-reset
-
 * The first window is the top bench's, 1.575 to 2.575 us. The second ends 62 us later,
 * five of the coupling time constants of Cab with rhigh at ss_cold and 1.32 V, the
 * slowest case (12.4 us).

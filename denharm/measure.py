@@ -111,9 +111,26 @@ def worst(values):
     return max(values)
 
 
-def top_figures(time, i_signal, q_signal, periods=PERIODS):
-    hi = harmonics(time, i_signal, periods=periods)
-    hq = harmonics(time, q_signal, periods=periods)
+def read_plan(path):
+    """The output frequency that a band-plan deck wrote as 'f0_hz VALUE' beside its waveform."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such plan file")
+    fields = path.read_text().split()
+    if len(fields) != 2 or fields[0] != "f0_hz":
+        raise MeasureError(f"{path}: expected 'f0_hz VALUE', got {path.read_text()!r}")
+    try:
+        f0 = float(fields[1])
+    except ValueError:
+        raise MeasureError(f"{path}: not a frequency: {fields[1]!r}") from None
+    if not (math.isfinite(f0) and f0 > 0):
+        raise MeasureError(f"{path}: not a frequency: {fields[1]!r}")
+    return f0
+
+
+def top_figures(time, i_signal, q_signal, periods=PERIODS, f0=F0_HZ):
+    hi = harmonics(time, i_signal, f0=f0, periods=periods)
+    hq = harmonics(time, q_signal, f0=f0, periods=periods)
     for name, h in (("I", hi), ("Q", hq)):
         if abs(h[1]) < 1e-6:
             raise MeasureError(f"{name} pin carries no fundamental")
@@ -211,6 +228,7 @@ def main(argv=None):
     parser.add_argument("kind", choices=sorted([*KINDS, "compare"]))
     parser.add_argument("wave", nargs="?", help="waveform file (default $SIGNOFF_DIR/wave.txt)")
     parser.add_argument("--periods", type=int, default=PERIODS, help="whole periods analysed")
+    parser.add_argument("--plan", action="store_true", help="top: read f0 from plan.txt beside the waveform")
     parser.add_argument("--early-end", type=float, help="settle: end of the early window (s)")
     parser.add_argument("--late-end", type=float, help="settle: end of the late window (s)")
     parser.add_argument("--end", type=float, help="compare: end of the record's window (s)")
@@ -242,6 +260,10 @@ def main(argv=None):
             windows = {}
             if args.kind == "settle":
                 windows = {"early_end": args.early_end, "late_end": args.late_end}
+            if args.plan:
+                if args.kind != "top":
+                    raise MeasureError("--plan goes with top")
+                windows = {"f0": read_plan(Path(wave).parent / "plan.txt")}
             figures = KINDS[args.kind](time, columns[:, 0], columns[:, 1], periods=args.periods, **windows)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)

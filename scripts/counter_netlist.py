@@ -39,6 +39,7 @@ def synthesise(sources, gate_netlist):
         f"abc -liberty {LIBERTY}",
         "opt_clean -purge",
         "hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
+        "insbuf -buf sg13g2_buf_1 A X",
         f"write_verilog -noattr -noexpr {gate_netlist}",
     ])
     env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")

@@ -60,6 +60,23 @@ cbody_{o} body_{o} 0 4.7n"""
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.M)
 
+# The model runs the 1 MHz point, whose top record ends 41.2 clocks in (bench/band_plan.sp).
+TOP_STOP = 2.575e-6
+
+
+def ladders(ground):
+    """Both ladders of each output with the 1 MHz point's bank controls, from vpoint."""
+    return "vpoint point_high 0 {vdd}\n" + "\n".join(
+        f"xladder_{o} sum_{o} ladder_{o} trim0 trim1 trim2 trim3 point_high point_high point_high {ground} rc_ladder\n"
+        f"xscaled_{o} sum_{o} scaled_{o} trim0 trim1 trim2 trim3 {' '.join([ground] * 5)} {ground} rc_ladder_scaled"
+        for o in OUTPUTS)
+
+
+def amplifier(o, settle, rin, out, fb, ground):
+    """One output amplifier on the 1 MHz pair at bias code 0; point_high comes from ladders()."""
+    return (f"xamp_{o} ladder_{o} scaled_{o} vcm ibias_{o} {settle} 0 {rin} 0\n"
+            f"+ 0 point_high 0 0 0 0 0 0 {out} {fb} pin_{o} vdd {ground} output_amp")
+
 
 class BenchError(Exception):
     pass
@@ -148,8 +165,7 @@ xsummer {' '.join(TAPS)} sum_i sum_q 0 summer_array
 
 * LADDERS INTO THE AMPLIFIER INPUT RESISTORS
 {trim_sources()}
-xladder_i sum_i ladder_i trim0 trim1 trim2 trim3 0 rc_ladder
-xladder_q sum_q ladder_q trim0 trim1 trim2 trim3 0 rc_ladder
+{ladders("0")}
 xinput_i ladder_i virtual_ground 0 rppd w=0.5u l=98.2u
 xinput_q ladder_q virtual_ground 0 rppd w=0.5u l=98.2u
 vvirtual virtual_ground 0 {{vref/2}}
@@ -197,7 +213,7 @@ def network_deck(corner):
             f"wrdata code{code}.txt v(ladder_i) v(amp_i) v(pin_i) v(ladder_q) v(amp_q) v(pin_q)",
         ]
     codes += [f"alter vtrim{bit} dc = {corner.vdd * ((corner.code >> bit) & 1)}" for bit in range(4)]
-    amplifiers = "\n".join(f"""xamp_{o} ladder_{o} vcm ibias_{o} settle_{o} amp_{o} fb_{o} pin_{o} vdd 0 output_amp
+    amplifiers = "\n".join(f"""{amplifier(o, f"settle_{o}", "point_high", f"amp_{o}", f"fb_{o}", "0")}
 vinject_{o} amp_{o} fb_{o} dc 0 ac 0
 iinject_{o} 0 amp_{o} dc 0 ac 0
 rsettle_{o} 0 settle_{o} 2k
@@ -219,8 +235,7 @@ vreference vref 0 {{vref}}
 * SUMMER AND LADDERS
 vtaps taps 0 dc {{vref/2}} ac 0
 xsummer {' '.join(['taps'] * 14)} sum_i sum_q 0 summer_array
-xladder_i sum_i ladder_i trim0 trim1 trim2 trim3 0 rc_ladder
-xladder_q sum_q ladder_q trim0 trim1 trim2 trim3 0 rc_ladder
+{ladders("0")}
 
 * AMPLIFIERS WITH THE LOOP OPEN TO INJECTION AT OUT
 xbias ibias_i ibias_q vcm vdd vref 0 bias_gen
@@ -421,8 +436,7 @@ xsteps 0 step_schedule edge=20n
 {trim_sources()}
 xdrivers clk rst_n {inputs} clkb {' '.join(TAPS)} vdd vref vss square_drivers
 xsummer {' '.join(TAPS)} sum_i sum_q vss summer_array
-xladder_i sum_i ladder_i trim0 trim1 trim2 trim3 vss rc_ladder
-xladder_q sum_q ladder_q trim0 trim1 trim2 trim3 vss rc_ladder
+{ladders("vss")}
 xinput_i ladder_i virtual_ground vss rppd w=0.5u l=98.2u
 xinput_q ladder_q virtual_ground vss rppd w=0.5u l=98.2u
 vvirtual virtual_ground 0 {{vref/2}}
@@ -470,18 +484,12 @@ def tap_delays(folder, corner):
 
 # AMPLIFIER DISTORTION
 def window():
-    """End of the top record and its analysed periods, read from the deck and the configuration."""
-    text = (ROOT / "bench/top.sp").read_text()
-    found = re.search(r"^\s*tran\s+\S+\s+(\S+)", text, re.M)
-    if not found:
-        raise BenchError("bench/top.sp has no tran line")
-    stop = spice_number(found.group(1))
-
+    """End of the top record at the 1 MHz point and its analysed periods, from the configuration."""
     config = tomllib.loads((ROOT / "signoff/denharm.toml").read_text())
     post = [bench.get("post", "") for bench in config.get("bench", []) if bench.get("name") == "top"]
     if not post:
         raise BenchError("signoff/denharm.toml has no top bench with a post line")
-    return stop, measure.post_periods(post[0])
+    return TOP_STOP, measure.post_periods(post[0])
 
 
 def spice_number(text):
@@ -512,7 +520,8 @@ def amplifier_deck(corner, tones, stop):
         for o, tone in zip(OUTPUTS, tones)
     )
     amplifiers = "\n".join(f"""rsettle_{o} settle_source settle_{o} 2k
-xamp_{o} ladder_{o} vcm ibias_{o} settle_{o} amp_{o} amp_{o} pin_{o} vdd vss output_amp
+rinput_{o} input_source input_{o} 2k
+{amplifier(o, f"settle_{o}", f"input_{o}", f"amp_{o}", f"amp_{o}", "vss")}
 {LOAD.format(o=o)}""" for o in OUTPUTS)
     return corner.preamble("model amplifier: closed-loop distortion of both amplifiers from a clean sine") + f"""
 .option klu gminsteps=0
@@ -530,11 +539,11 @@ xamp_{o} ladder_{o} vcm ibias_{o} settle_{o} amp_{o} amp_{o} pin_{o} vdd vss out
 {sources}
 xsummer {' '.join(['tone_i'] * 7)} {' '.join(['tone_q'] * 7)} sum_i sum_q vss summer_array
 {trim_sources()}
-xladder_i sum_i ladder_i trim0 trim1 trim2 trim3 vss rc_ladder
-xladder_q sum_q ladder_q trim0 trim1 trim2 trim3 vss rc_ladder
+{ladders("vss")}
 
-* SETTLE WINDOW AS IN THE TOP BENCH, FROM A LOGIC OUTPUT
+* SETTLE WINDOW AS IN THE TOP BENCH, FROM LOGIC OUTPUTS
 vsettle settle_source 0 pwl(0 {{vdd}} {SETTLE_FALL:.6e} {{vdd}} {SETTLE_FALL + 0.1e-9:.6e} 0)
+vinput input_source 0 pwl(0 0 {SETTLE_FALL:.6e} 0 {SETTLE_FALL + 0.1e-9:.6e} {{vdd}})
 xbias ibias_i ibias_q vcm vdd vref vss bias_gen
 {amplifiers}
 
@@ -623,7 +632,7 @@ def write_parameters(path, corner, blocks, stop, periods, code=None):
     put("vref", 0, corner.vref, "V, corner parameter")
     put("clock_start", 0, CLOCK_START, "s, top bench clock")
     put("reset_release", 0, RESET_RELEASE, "s, top bench reset")
-    put("stop_time", 0, stop, "s, tran line of bench/top.sp")
+    put("stop_time", 0, stop, "s, end of the top record at 1 MHz")
     put("periods", 0, periods, "periods, post line of the top bench")
     for n, tap in enumerate(TAPS):
         put("tap_weight", n, blocks["weight"][n], f"share of the {tap[4]} conductance, weights AC")

@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from denharm import measure
@@ -222,3 +223,47 @@ def test_post_periods_garbled():
         measure.post_periods("python3 -m denharm.measure top --periods")
     with pytest.raises(ValueError):
         measure.post_periods("python3 -m denharm.measure top --periods one")
+
+
+# BAND PLAN
+def write_square(folder, f0, periods=3, points=4096):
+    """A 10 kHz-style record: a square wave of 0/0.8 V on I and the same lagging 90 degrees on Q."""
+    time = np.arange(points * periods) / (points * f0)
+    i_signal = 0.8 * (np.mod(time * f0, 1.0) < 0.5)
+    q_signal = 0.8 * (np.mod(time * f0 - 0.25, 1.0) < 0.5)
+    rows = ["time v(out_i) v(out_q)"] + [f"{t:.12e} {a:.6e} {b:.6e}" for t, a, b in zip(time, i_signal, q_signal)]
+    wave = folder / "wave.txt"
+    wave.write_text("\n".join(rows) + "\n")
+    return wave
+
+
+def test_plan_frequency_sets_the_harmonics(tmp_path):
+    wave = write_square(tmp_path, 10e3)
+    (tmp_path / "plan.txt").write_text("f0_hz 1E+04\n")
+    run = subprocess.run([sys.executable, "-m", "denharm.measure", "top", "--periods", "1", "--plan", str(wave)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    found = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(found["h3_i_dbc"]) == pytest.approx(SQUARE_H3_DBC, abs=0.05)
+    assert float(found["fund_i_mv"]) == pytest.approx(4 / math.pi * 400, rel=2e-3)
+    assert float(found["iq_phase_error_deg"]) == pytest.approx(0.0, abs=0.2)
+
+
+def test_plan_frequency_twice_too_high_finds_no_fundamental_line(tmp_path):
+    wave = write_square(tmp_path, 10e3)
+    (tmp_path / "plan.txt").write_text("f0_hz 2E+04\n")
+    time, columns, _ = measure.read_wave(wave)
+    right = measure.top_figures(time, columns[:, 0], columns[:, 1], periods=1, f0=10e3)
+    wrong = measure.top_figures(time, columns[:, 0], columns[:, 1], periods=1, f0=20e3)
+    assert wrong["fund_i_mv"] < 0.5 * right["fund_i_mv"]
+
+
+@pytest.mark.parametrize("text", [None, "", "f0_hz\n", "f0 1e4\n", "f0_hz ten\n", "f0_hz -1e4\n"])
+def test_missing_or_garbled_plan_fails(tmp_path, text):
+    wave = write_square(tmp_path, 10e3)
+    if text is not None:
+        (tmp_path / "plan.txt").write_text(text)
+    run = subprocess.run([sys.executable, "-m", "denharm.measure", "top", "--periods", "1", "--plan", str(wave)],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "plan" in run.stderr
