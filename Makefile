@@ -22,11 +22,11 @@ counter: $(COUNTER_SPICE)
 $(COUNTER_SPICE): rtl/band_decoder.sv rtl/johnson_counter.sv scripts/counter_netlist.py
 	$(PYTHON) scripts/counter_netlist.py --out $@
 
-$(IVERILOG_DIR)/counter_tb.vvp: rtl/johnson_counter.sv tb/johnson_counter_tb.sv
+$(IVERILOG_DIR)/counter_tb.vvp: rtl/band_decoder.sv rtl/johnson_counter.sv tb/johnson_counter_tb.sv
 	@mkdir -p $(IVERILOG_DIR)
 	iverilog -g2012 -o $@ $^
 
-$(IVERILOG_DIR)/counter_reset_tb.vvp: rtl/johnson_counter.sv tb/johnson_counter_reset_tb.sv
+$(IVERILOG_DIR)/counter_reset_tb.vvp: rtl/band_decoder.sv rtl/johnson_counter.sv tb/johnson_counter_reset_tb.sv
 	@mkdir -p $(IVERILOG_DIR)
 	iverilog -g2012 -o $@ $^
 

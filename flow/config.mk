@@ -3,7 +3,7 @@ FLOW_DIR := $(dir $(DESIGN_CONFIG))
 
 export DESIGN_NAME = johnson_counter
 export PLATFORM = ihp-sg13g2
-export VERILOG_FILES = $(FLOW_DIR)../rtl/johnson_counter.sv
+export VERILOG_FILES = $(FLOW_DIR)../rtl/band_decoder.sv $(FLOW_DIR)../rtl/johnson_counter.sv
 export SDC_FILE = $(FLOW_DIR)constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -20,11 +20,17 @@ export LIB_FILES = $(SLOW_LIB_FILES)
 
 # FLOORPLAN
 # The stock power grid's TopMetal1 straps need a core at least 54 um wide. The
-# synthesised counter fills 15% of it, and 30% once the flow's buffers are in.
+# synthesised counter and decoder fill 26% of it, and 45% once the flow's port
+# buffers and hold delays are in.
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 17.5 17.5 82.5 82.5
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_DIR)tracks.tcl
+
+# PINS
+# With the pins two tracks apart, the clock net's non-default rule had no room beside
+# its pin, and detailed routing spent 80 s on spacing errors there.
+export PLACE_PINS_ARGS = -min_distance 4
 
 # CLOCK TREE
 # The cells allow a fanout of 8, so leaf clusters stay at 8 and the root is buffered.

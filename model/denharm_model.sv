@@ -1,7 +1,7 @@
 // Real-number model of the denharm quadrature sine source and its pin loads.
 `timescale 1ps / 1fs
 
-module denharm_model;
+module denharm_model #(parameter logic [3:0] band = 4'd6);
 
   localparam integer TAPS = 14;
   localparam integer MODES = 4;
@@ -67,9 +67,18 @@ module denharm_model;
   logic rst_n = 1;
   logic [15:0] phase;
   logic settle;
+  logic settle_boost;
+  logic rin_fast;
+  logic rin_slow;
+  logic [4:0] rf_sel;
+  logic [2:0] bias_seg;
+  logic [2:0] fast_c;
+  logic [4:0] slow_c;
   logic [TAPS-1:0] retimed;
 
-  johnson_counter counter (.clk(clk), .rst_n(rst_n), .phase(phase), .settle(settle));
+  johnson_counter counter (.clk(clk), .rst_n(rst_n), .band(band), .phase(phase), .settle(settle),
+                           .settle_boost(settle_boost), .rin_fast(rin_fast), .rin_slow(rin_slow),
+                           .rf_sel(rf_sel), .bias_seg(bias_seg), .fast_c(fast_c), .slow_c(slow_c));
 
   wire [TAPS-1:0] tap_phase = {phase[7:1], phase[3:0], phase[15:13]};
 

@@ -33,13 +33,12 @@ module johnson_counter (
   assign phase = {~q, q};
 
   // BAND DECODER
-  logic [3:0] point;
   logic       fast_path;
   logic       boost;
   logic [1:0] window_wraps;
 
   band_decoder decoder (
-    .band, .point, .fast_path, .boost, .window_wraps, .rf_sel, .bias_seg, .fast_c, .slow_c
+    .band, .fast_path, .boost, .window_wraps, .rf_sel, .bias_seg, .fast_c, .slow_c
   );
 
   // SETTLE TIMER

@@ -26,6 +26,9 @@ PORTS = (
     + ["vdd", "vss"]
 )
 
+INPUTS = ["clk", "rst_n"] + bus("band", 4)
+OUTPUT_PINS = ("Q", "Q_N", "Y", "X", "L_HI", "L_LO")
+
 # estimated wire load: a short local net plus a stub for every extra sink
 WIRE_BASE_FF = 1.5
 WIRE_PER_SINK_FF = 0.7
@@ -39,6 +42,7 @@ def synthesise(sources, gate_netlist):
         f"abc -liberty {LIBERTY}",
         "opt_clean -purge",
         "hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
+        "insbuf -buf sg13g2_buf_1 A X o:*",
         f"write_verilog -noattr -noexpr {gate_netlist}",
     ])
     env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
@@ -62,7 +66,18 @@ def net_name(verilog_net):
     name = name.lstrip("\\")
     if name.startswith("_"):
         name = "n" + name.strip("_")
-    return name
+
+    # Yosys names the nets of a flattened submodule with a dot (decoder.point), which
+    # ngspice would read as a hierarchy separator.
+    return re.sub(r"[^\w]", "_", name)
+
+
+def check_ports(text):
+    bits = []
+    for width, name in re.findall(r"^\s*(?:input|output)\s+(?:\[(\d+):0\]\s+)?(\w+)\s*;", text, flags=re.M):
+        bits += bus(name, int(width) + 1) if width else [name]
+    if sorted(bits) != sorted(PORTS[:-2]):
+        raise SystemExit(f"counter_netlist: the synthesised ports {bits} are not the subcircuit's {PORTS[:-2]}")
 
 
 def parse_instances(text):
@@ -78,6 +93,26 @@ def parse_instances(text):
     if not instances:
         raise SystemExit("counter_netlist: no standard cell found in the synthesised netlist")
     return instances
+
+
+def check_drivers(instances):
+    # An output that Yosys writes as an alias of another (assign) has no cell of its
+    # own, and the subcircuit would leave it floating.
+    drivers = {}
+    for cell, name, pins in instances:
+        for pin, net in pins.items():
+            if pin in OUTPUT_PINS:
+                drivers.setdefault(net, []).append(name)
+    for net, names in drivers.items():
+        if len(names) > 1 or net in INPUTS:
+            raise SystemExit(f"counter_netlist: {net} has more than one driver")
+    for net in PORTS[len(INPUTS):-2]:
+        if net not in drivers:
+            raise SystemExit(f"counter_netlist: no cell drives the output {net}")
+    for cell, name, pins in instances:
+        for pin, net in pins.items():
+            if pin not in OUTPUT_PINS and net not in drivers and net not in INPUTS:
+                raise SystemExit(f"counter_netlist: nothing drives {net} at pin {pin} of {name} ({cell})")
 
 
 def write_spice(instances, out):
@@ -98,7 +133,7 @@ def write_spice(instances, out):
             else:
                 raise SystemExit(f"counter_netlist: pin {pin} of {name} ({cell}) is unconnected")
         for pin, net in pins.items():
-            is_sink = pin not in ("Q", "Q_N", "Y", "X", "L_HI", "L_LO")
+            is_sink = pin not in OUTPUT_PINS
             sinks[net] = sinks.get(net, 0) + int(is_sink)
         lines.append(f"x{name} {' '.join(nodes)} {cell}")
 
@@ -135,7 +170,11 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
 
     synthesise(args.rtl, gates)
-    write_spice(parse_instances(gates.read_text()), out)
+    text = gates.read_text()
+    check_ports(text)
+    instances = parse_instances(text)
+    check_drivers(instances)
+    write_spice(instances, out)
     print(f"wrote {out}")
 
 

@@ -1,22 +1,70 @@
-// Self-checking testbench: the settle window after reset, and every one of the 256 states joining the legal cycle.
+// Self-checking testbench for the counter, its settle window and the band decoder.
 `timescale 1ns / 1ps
 module johnson_counter_tb;
 
   localparam int JOIN_LIMIT = 8;   // clocks allowed to reach the legal cycle
   localparam int FOLLOW = 32;      // clocks checked on the cycle afterwards
-  localparam int SETTLE_CLOCKS = 16;  // rising edges of the settle window after release
+  localparam int PAST_WINDOW = 16; // clocks checked after the settle window
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b1;  // asserted by the first settle check
+  logic        rst_n = 1'b1;       // asserted by the first band check
+  logic [3:0]  band = 4'd6;
   logic [15:0] phase;
   logic        settle;
+  logic        settle_boost;
+  logic        rin_fast;
+  logic        rin_slow;
+  logic [4:0]  rf_sel;
+  logic [2:0]  bias_seg;
+  logic [2:0]  fast_c;
+  logic [4:0]  slow_c;
   int          failures = 0;
   int          worst_join = 0;
 
-  johnson_counter dut (.clk(clk), .rst_n(rst_n), .phase(phase), .settle(settle));
+  johnson_counter dut (.*);
 
-  always #31.25 clk = ~clk;
+  always #3.125 clk = ~clk;
 
+  // EXPECTED CONTROLS
+  int         window;
+  logic       boost;
+  logic       fast_ladder;
+  logic [4:0] rf_sel_expected;
+  logic [2:0] bias_seg_expected;
+  logic [2:0] fast_c_expected;
+  logic [4:0] slow_c_expected;
+
+  task automatic row(input int clocks, input logic boosted, input logic fast,
+                     input logic [4:0] rf, input logic [2:0] bias,
+                     input logic [2:0] fast_banks, input logic [4:0] slow_banks);
+    window = clocks;
+    boost = boosted;
+    fast_ladder = fast;
+    rf_sel_expected = rf;
+    bias_seg_expected = bias;
+    fast_c_expected = fast_banks;
+    slow_c_expected = slow_banks;
+  endtask
+
+  // POINT TABLE
+  // Buses are written msb first, so slow_c 5'b00011 has slow_c0 and slow_c1 high.
+  task automatic look_up(input logic [3:0] code);
+    case (code > 4'd9 ? 4'd6 : code)
+      //         window boost fast  rf_sel    bias_seg fast_c  slow_c
+      4'd0: row(16,    0,    0,    5'b00001, 3'b000,  3'b000, 5'b11111);
+      4'd1: row(16,    0,    0,    5'b00001, 3'b000,  3'b000, 5'b01111);
+      4'd2: row(16,    0,    0,    5'b00001, 3'b000,  3'b000, 5'b00111);
+      4'd3: row(16,    0,    0,    5'b00001, 3'b000,  3'b000, 5'b00011);
+      4'd4: row(16,    0,    0,    5'b00001, 3'b000,  3'b000, 5'b00001);
+      4'd5: row(16,    0,    0,    5'b00001, 3'b000,  3'b000, 5'b00000);
+      4'd6: row(16,    0,    1,    5'b00010, 3'b000,  3'b111, 5'b00000);
+      4'd7: row(32,    0,    1,    5'b00100, 3'b001,  3'b011, 5'b00000);
+      4'd8: row(48,    1,    1,    5'b01000, 3'b011,  3'b001, 5'b00000);
+      4'd9: row(48,    1,    1,    5'b10000, 3'b111,  3'b000, 5'b00000);
+    endcase
+  endtask
+
+  // CHECKS
   function automatic bit is_legal(input logic [7:0] state);
     logic [7:0] s;
     s = 8'h00;
@@ -40,32 +88,56 @@ module johnson_counter_tb;
     end
   endtask
 
-  // Asserts rst_n mid-period for three clocks, releases it between edges, then
-  // follows settle for as many clocks again past the end of the window.
-  task automatic check_settle(input string when);
-    logic expected;
-
-    #7 rst_n = 1'b0;
-    #1;
-    if (settle !== 1'b1) begin
+  task automatic expect_output(input string name, input logic [15:0] value, input logic [15:0] expected,
+                               input string when);
+    if (value !== expected) begin
       failures++;
-      $display("FAIL settle %b as reset is asserted (%s)", settle, when);
+      $display("FAIL %s %0b, expected %0b (band %0d, %s)", name, value, expected, band, when);
     end
+  endtask
+
+  task automatic check_controls(input logic settling, input string when);
+    expect_output("settle", settle, settling, when);
+    expect_output("settle_boost", settle_boost, settling && boost, when);
+    expect_output("rin_fast", rin_fast, !settling && fast_ladder, when);
+    expect_output("rin_slow", rin_slow, !settling && !fast_ladder, when);
+    expect_output("rf_sel", rf_sel, rf_sel_expected, when);
+    expect_output("bias_seg", bias_seg, bias_seg_expected, when);
+    expect_output("fast_c", fast_c, fast_c_expected, when);
+    expect_output("slow_c", slow_c, slow_c_expected, when);
+  endtask
+
+  // Asserts rst_n between edges, changes band while it is low, releases it between
+  // edges and follows the ring and every control to PAST_WINDOW clocks beyond the window.
+  task automatic check_band(input logic [3:0] code);
+    logic [7:0] state;
+    string when;
+
+    @(negedge clk);
+    #1 rst_n = 1'b0;
+    #1;
+    expect_output("settle", settle, 1'b1, "as reset is asserted");
+    expect_output("rin_fast", rin_fast, 1'b0, "as reset is asserted");
+    expect_output("rin_slow", rin_slow, 1'b0, "as reset is asserted");
+
+    band = code;
+    look_up(code);
     repeat (3) begin
       @(negedge clk);
-      if (settle !== 1'b1) begin
-        failures++;
-        $display("FAIL settle %b during reset (%s)", settle, when);
-      end
+      check_controls(1'b1, "in reset");
+      expect_output("phase", phase, 16'hff00, "in reset");
     end
 
     rst_n = 1'b1;
-    for (int clocks = 1; clocks <= 2 * SETTLE_CLOCKS; clocks++) begin
+    state = 8'h00;
+    for (int clocks = 1; clocks <= window + PAST_WINDOW; clocks++) begin
       @(negedge clk);
-      expected = clocks < SETTLE_CLOCKS;
-      if (settle !== expected) begin
+      when = $sformatf("%0d clocks after release", clocks);
+      state = successor(state);
+      check_controls(clocks < window, when);
+      if (phase !== {~state, state}) begin
         failures++;
-        $display("FAIL settle %b after %0d clocks, expected %b (%s)", settle, clocks, expected, when);
+        $display("FAIL phases %h, expected %h (band %0d, %s)", phase, {~state, state}, band, when);
       end
     end
   endtask
@@ -79,9 +151,8 @@ module johnson_counter_tb;
   end
 
   initial begin
-    // SETTLE WINDOW
-    check_settle("first reset");
-    check_settle("second reset");
+    // EVERY BAND CODE
+    for (int code = 0; code < 16; code++) check_band(code[3:0]);
 
     // STATE SWEEP
     for (int start = 0; start < 256; start++) begin
@@ -123,10 +194,7 @@ module johnson_counter_tb;
       end
     end
 
-    if (settle !== 1'b0) begin
-      failures++;
-      $display("FAIL settle %b at the end of the state sweep", settle);
-    end
+    check_controls(1'b0, "at the end of the state sweep");
 
     $display("worst_join_clocks = %0d", worst_join);
     $display("failures = %0d", failures);
