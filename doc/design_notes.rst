@@ -22,7 +22,8 @@ Settle timer as a submodule
   writer in ``scripts/counter_netlist.py`` passes through, so the deck broke. The
   timer now sits in the counter module and flags the ring's first return to its
   reset state (one flop), which gives the 16-clock window with fewer cells on the
-  clock. The writer would still break on any submodule.
+  clock. The band decoder later came back as a module of its own, and the writer
+  now replaces every character of a net name that SPICE does not take.
 
 Reset test without a first edge
   With the testbench's ``rst_n`` declared as 0, Icarus sees no falling edge, so the
@@ -40,6 +41,34 @@ Stock power grid on a small core
   (insufficient width for the TopMetal1 straps, which take 40 um at an offset of
   13.6 um). We keep the stock grid and fix the die at 100 by 100 um with a 65 um
   core in ``flow/config.mk``.
+
+Decoder outputs floating in the SPICE subcircuit
+  rf_sel1 and rf_sel4 are the same functions as fast_c2 and bias_seg2 (points 6 and
+  9), so Yosys wrote them as ``assign`` aliases of those outputs. The SPICE writer
+  reads only cell instances, so the two ports had no driver. In the top bench at tt
+  rf_sel1 sat at 0.48 V, the 1 MHz feedback resistor was half connected and both
+  pins clipped (fundamental 668 mV). Synthesis now gives every output its own
+  sg13g2_buf_1 (``insbuf`` on the output ports), and the writer fails when an
+  output has no driver, a net has two, or the synthesised ports differ from the
+  subcircuit's.
+
+Router time at 160 MHz
+  With the decoder the block has 44 pins. The placer packed them two tracks apart
+  (0.84 um) on the die edge, and the clock net's non-default rule had no room beside
+  its pin, so five spacing errors on Metal3 and Metal4 beside clk kept detailed
+  routing busy for 83 s (147 s of CPU for the flow). With ``PLACE_PINS_ARGS =
+  -min_distance 4`` the route is clean and the flow takes about 57 s.
+
+Static band and unconstrained outputs
+  A false path from every band input left rf_sel, bias_seg, fast_c and slow_c with
+  no timed path, and ``check_setup`` in ``flow/sta.tcl`` stopped the timing on 16
+  unconstrained endpoints. Paths from band into the flops and all of its hold paths
+  are now false, since band only changes while rst_n holds the flops. Its decode to
+  the outputs is timed inside the same half-period budget as settle.
+
+Iverilog rules without the decoder
+  After the decoder moved to its own file, the counter bench and the reset test no
+  longer compiled. Both rules now list ``rtl/band_decoder.sv``.
 
 Bias generator
 --------------
@@ -206,8 +235,11 @@ Dummy legs switched early
 Rising taps late
   Every tap rose 19 to 28 ps later than it fell, because the output PMOS has only
   0.8 V of drive and turns on only once its gate is below about 0.33 V. A
-  transistor predriver with a narrow pull-up replaced the kit inverter, and the tap
-  skew went from 31 ps to 5 ps (summer bench, tt).
+  transistor predriver with a narrow pull-up replaced the kit inverter, and the
+  difference between a tap's rising and falling delay went from 19 to 28 ps down to
+  5 ps (summer bench, tt). The bench's ``tap_skew_ps``, the spread of every tap edge
+  from the clock, rising and falling together, is 31 ps at tt, since the w3 taps stay
+  about 25 ps later than w0.
 
 Quantised weights left H5 at -61 dBc
   The first weight set (11, 10, 8 and 4 strings of four 53 kOhm units) gave HD3 of
