@@ -3,14 +3,14 @@ denharm top: whole circuit on transistors with the counter and the pin loads
 
 * RUN LENGTH
 * One analysed period after the settle window and its lead-in. The step limit between
-* clock edges follows the clock, down to 2 ns at 1 MHz and above.
+* clock edges follows the clock, down to 8 ns at 1 MHz and above.
 .csparam f0 = {f0}
 .csparam window_start = {window_start}
 .csparam window_stop = {window_stop}
 .csparam print_step = {tclk/250}
 .csparam probe_start = {window_start - tclk/250}
 .csparam probe_stop = {window_stop - tclk/250}
-.csparam step_limit = {max(2e-9, tclk/32)}
+.csparam step_limit = {max(8e-9, tclk/16)}
 
 .control
 * The reset is released within the first clock and the settle window closes 16, 32 or
