@@ -40,27 +40,53 @@ xsummer tap_i0 tap_i1 tap_i2 tap_i3 tap_i4 tap_i5 tap_i6
 + tap_q0 tap_q1 tap_q2 tap_q3 tap_q4 tap_q5 tap_q6 sum_i sum_q vss summer_array
 
 * LADDERS AND AMPLIFIER INPUTS
-* Each ladder ends in the amplifier's 50k input resistor, returned to a source at the
-* level of the amplifier's virtual ground.
-xladder_i sum_i filtered_i trim0 trim1 trim2 trim3 vss rc_ladder
-xladder_q sum_q filtered_q trim0 trim1 trim2 trim3 vss rc_ladder
-xinput_i filtered_i virtual_ground vss rppd w=0.5u l=98.2u
-xinput_q filtered_q virtual_ground vss rppd w=0.5u l=98.2u
+* Both ladders hang on each sum node as at the 1 MHz point: every bank of the 1 MHz ladder
+* in, the scaled ladder at its base. Each ends in its Rin as output_amp draws it, returned
+* through its Rin switch to a source at the level of the amplifier's virtual ground, the
+* 1 MHz one closed and the scaled one open.
+xfast_i sum_i fast_i trim0 trim1 trim2 trim3 vdd vdd vdd vss rc_ladder
+xfast_q sum_q fast_q trim0 trim1 trim2 trim3 vdd vdd vdd vss rc_ladder
+xslow_i sum_i slow_i trim0 trim1 trim2 trim3 vss vss vss vss vss vss vss rc_ladder_scaled
+xslow_q sum_q slow_q trim0 trim1 trim2 trim3 vss vss vss vss vss vss vss rc_ladder_scaled
+
+xrin_fast_i1 fast_i rin_fast_i1 vss rppd w=1u l=47.8u
+xrin_fast_i2 rin_fast_i1 rin_fast_i2 vss rppd w=1u l=47.8u
+xrin_fast_i3 rin_fast_i2 rin_fast_i3 vss rppd w=1u l=47.8u
+xrin_fast_i4 rin_fast_i3 rin_fast_i4 vss rppd w=1u l=47.8u
+xsin_fast_i rin_fast_i4 vdd virtual_ground vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=1.7p pd=11.7u ps=11.7u
+xrin_slow_i1 slow_i rin_slow_i1 vss rppd w=1u l=478u
+xrin_slow_i2 rin_slow_i1 rin_slow_i2 vss rppd w=1u l=478u
+xrin_slow_i3 rin_slow_i2 rin_slow_i3 vss rppd w=1u l=478u
+xrin_slow_i4 rin_slow_i3 rin_slow_i4 vss rppd w=1u l=478u
+xsin_slow_i rin_slow_i4 vss virtual_ground vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=1.7p pd=11.7u ps=11.7u
+
+xrin_fast_q1 fast_q rin_fast_q1 vss rppd w=1u l=47.8u
+xrin_fast_q2 rin_fast_q1 rin_fast_q2 vss rppd w=1u l=47.8u
+xrin_fast_q3 rin_fast_q2 rin_fast_q3 vss rppd w=1u l=47.8u
+xrin_fast_q4 rin_fast_q3 rin_fast_q4 vss rppd w=1u l=47.8u
+xsin_fast_q rin_fast_q4 vdd virtual_ground vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=1.7p pd=11.7u ps=11.7u
+xrin_slow_q1 slow_q rin_slow_q1 vss rppd w=1u l=478u
+xrin_slow_q2 rin_slow_q1 rin_slow_q2 vss rppd w=1u l=478u
+xrin_slow_q3 rin_slow_q2 rin_slow_q3 vss rppd w=1u l=478u
+xrin_slow_q4 rin_slow_q3 rin_slow_q4 vss rppd w=1u l=478u
+xsin_slow_q rin_slow_q4 vss virtual_ground vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=1.7p pd=11.7u ps=11.7u
 vvirtual virtual_ground 0 0.4
 
 * RUNNING STATE AT T = 0
 * The bench starts inside the running cycle, so the ladders need no lead-in from the
 * reset state. Each retiming flop's slave latch holds its tap of state 14 (i0, q5 and
-* q6 high), and the ladder nodes start at the voltages that a tt run had one cycle
-* later, at 1 us. The analysed period starts at 0.25 us.
+* q6 high), and the ladder nodes start at the voltages that a tt run had four cycles
+* later, at 4 us. The analysed period starts at 0.25 us.
 .ic v(xdrivers.xff_i0.net5)={vdd} v(xdrivers.xff_i1.net5)=0 v(xdrivers.xff_i2.net5)=0
 + v(xdrivers.xff_i3.net5)=0 v(xdrivers.xff_i4.net5)=0 v(xdrivers.xff_i5.net5)=0
 + v(xdrivers.xff_i6.net5)=0
 .ic v(xdrivers.xff_q0.net5)=0 v(xdrivers.xff_q1.net5)=0 v(xdrivers.xff_q2.net5)=0
 + v(xdrivers.xff_q3.net5)=0 v(xdrivers.xff_q4.net5)=0 v(xdrivers.xff_q5.net5)={vdd}
 + v(xdrivers.xff_q6.net5)={vdd}
-.ic v(sum_i)=0.0662 v(xladder_i.n2)=0.0994 v(filtered_i)=0.1802
-.ic v(sum_q)=0.2281 v(xladder_q.n2)=0.2923 v(filtered_q)=0.3530
+.ic v(sum_i)=0.0737 v(xfast_i.n1)=0.0822 v(xfast_i.n2)=0.1028 v(fast_i)=0.1856
++ v(xslow_i.n1)=0.0933 v(xslow_i.n2)=0.1304 v(slow_i)=0.2320
+.ic v(sum_q)=0.2148 v(xfast_q.n1)=0.2404 v(xfast_q.n2)=0.2747 v(fast_q)=0.3452
++ v(xslow_q.n1)=0.2817 v(xslow_q.n2)=0.3754 v(slow_q)=0.5054
 
 .option klu reltol=1e-3
 

@@ -17,8 +17,8 @@ xsummer tap_i0 tap_i1 tap_i2 tap_i3 tap_i4 tap_i5 tap_i6
 
 xladder_i sum_i ladder_i trim0 trim1 trim2 trim3 fast_c0 fast_c1 fast_c2 vss rc_ladder
 xladder_q sum_q ladder_q trim0 trim1 trim2 trim3 fast_c0 fast_c1 fast_c2 vss rc_ladder
-xscaled_i sum_i scaled_i trim0 trim1 trim2 trim3 slow_c0 slow_c1 slow_c2 slow_c3 slow_c4 vss rc_ladder_scaled
-xscaled_q sum_q scaled_q trim0 trim1 trim2 trim3 slow_c0 slow_c1 slow_c2 slow_c3 slow_c4 vss rc_ladder_scaled
+xscaled_i sum_i scaled_i trim0 trim1 trim2 trim3 rf_sel0 slow_c0 slow_c1 slow_c2 slow_c3 slow_c4 vss rc_ladder_scaled
+xscaled_q sum_q scaled_q trim0 trim1 trim2 trim3 rf_sel0 slow_c0 slow_c1 slow_c2 slow_c3 slow_c4 vss rc_ladder_scaled
 
 * BIAS AND AMPLIFIERS
 xbias ibias_i ibias_q vcm vdd vref vss bias_gen

@@ -14,7 +14,19 @@ from denharm.spice import CODES_FILE, PDK, spice_init  # noqa: E402
 
 MODELS = PDK / "libs.tech/ngspice/models"
 
-TARGET_MHZ = 2.5
+# FREQUENCY PLAN
+F0_HZ = [10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6]
+POINTS = range(len(F0_HZ))
+FAST_POINTS = range(6, 10)
+MAIN_POINT = 6
+CORNER_RATIO = 2.5
+
+# AC SWEEP
+# The gain reference sits at a 25th of the corner, where the ladder is flat within 0.01 dB.
+REFERENCE_RATIO = 25
+STOP_RATIO = 2.5
+POINTS_PER_DECADE = 60
+
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
 SEARCH_VREF = 0.8
@@ -30,7 +42,55 @@ PROCESS_INDEX = {"tt": 0, "ss": 1, "ff": 2}
 CODE_NAMES = {"tt": "trim_code_typical", "ss": "trim_code_slow", "ff": "trim_code_fast"}
 SEARCH_CORNERS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}
 
-FIGURE = re.compile(r"^\s*(fc_[iq]_\d+)\s*=\s*(\S+)", re.M)
+CONTROLS = [
+    "settle", "settle_boost", "rin_fast", "rin_slow",
+    "rf_sel0", "rf_sel1", "rf_sel2", "rf_sel3", "rf_sel4",
+    "bias_seg0", "bias_seg1", "bias_seg2",
+    "fast_c0", "fast_c1", "fast_c2",
+    "slow_c0", "slow_c1", "slow_c2", "slow_c3", "slow_c4",
+]
+STARTED_CELLS = {"output_amp": ["xamp_i", "xamp_q"], "bias_gen": ["xbias"]}
+LADDER_CELLS = {"rc_ladder": ["xfast_i", "xfast_q"], "rc_ladder_scaled": ["xslow_i", "xslow_q"]}
+RESISTOR_MODELS = {"rppd", "rhigh"}
+
+FIGURE = re.compile(r"^\s*(fc_[iq]_p\d+_c\d+)\s*=\s*(\S+)", re.M)
+VOLTAGE = re.compile(r"^(\S+) = (\S+)$", re.M)
+FAILURE = re.compile(r"transient op|stepping failed|failed!|^\s*error", re.M | re.I)
+
+
+def target_hz(point):
+    return CORNER_RATIO * F0_HZ[point]
+
+
+def controls(point):
+    """Levels (0 or 1) of the band decoder's outputs at a point, settle window closed."""
+    p = point
+    return {
+        "settle": 0,
+        "settle_boost": 0,
+        "rin_fast": int(p >= 6),
+        "rin_slow": int(p <= 5),
+        "rf_sel0": int(p <= 5),
+        "rf_sel1": int(p == 6),
+        "rf_sel2": int(p == 7),
+        "rf_sel3": int(p == 8),
+        "rf_sel4": int(p == 9),
+        "bias_seg0": int(p >= 7),
+        "bias_seg1": int(p >= 8),
+        "bias_seg2": int(p == 9),
+        "fast_c0": int(p in (6, 7, 8)),
+        "fast_c1": int(p in (6, 7)),
+        "fast_c2": int(p == 6),
+        "slow_c0": int(p <= 4),
+        "slow_c1": int(p <= 3),
+        "slow_c2": int(p <= 2),
+        "slow_c3": int(p <= 1),
+        "slow_c4": int(p == 0),
+    }
+
+
+def ladder_output(point, output):
+    return f"{'fast' if point in FAST_POINTS else 'slow'}_{output}"
 
 
 # DECKS
@@ -50,52 +110,76 @@ def kit_header(process, temp, vdd, vref):
     ])
 
 
-def bench_deck(header, netlist, codes, temp, vdd, vref):
-    """AC deck that prints the -3 dB corner of both ladders for every code."""
-    loop = []
-    for code in codes:
-        loop += [f"alter vtrim{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(4)]
-        loop += [
-            "ac dec 50 10k 30meg",
-            "meas ac ref_i find vdb(ladder_i) at=10k",
-            "meas ac ref_q find vdb(ladder_q) at=10k",
-            "let edge_i = ref_i - 3",
-            "let edge_q = ref_q - 3",
-            f"meas ac fc_i_{code} when vdb(ladder_i)=$&edge_i fall=1",
-            f"meas ac fc_q_{code} when vdb(ladder_q)=$&edge_q fall=1",
+def settings(point, code, vdd):
+    lines = [f"* point {point}, code {code}"]
+    lines += [f"alter v{name} dc = {vdd * level}" for name, level in controls(point).items()]
+    lines += [f"alter vtrim{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(4)]
+    return lines
+
+
+def analysis(point, code, vdd):
+    """Control lines that set one point and code, sweep and measure both corners."""
+    target = target_hz(point)
+    reference = target / REFERENCE_RATIO
+    lines = settings(point, code, vdd)
+    lines.append(f"ac dec {POINTS_PER_DECADE} {reference:.6g} {STOP_RATIO * target:.6g}")
+    for output in "iq":
+        node = ladder_output(point, output)
+        lines += [
+            f"meas ac ref_{output} find vdb({node}) at={reference:.6g}",
+            f"let edge_{output} = ref_{output} - 3",
+            f"meas ac fc_{output}_p{point}_c{code} when vdb({node})=$&edge_{output} fall=1",
         ]
+    lines.append("destroy all")
+    return lines
+
+
+def bench_deck(header, netlist, control, temp, vdd, vref, started=()):
     taps = " ".join(["taps"] * 14)
-    return f"""filter: ladder -3 dB corner against the trim code
+    sources = "\n".join(f"v{name} {name} 0 0" for name in CONTROLS)
+    starts = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in started)
+    return f"""filter: ladder -3 dB corner at every point of the frequency plan
 .include {header}
 .include {netlist}
 
-* The extracted summer array fills in under the default sparse solver. Gmin stepping
-* took 7 s an operating point with it and source stepping under 1 s, with the same corners.
+* The extracted summer array fills in under the default sparse solver, and gmin stepping
+* takes seconds an operating point with it.
 .option klu gminsteps=0
 
-* Every bench node rests near vref/2. Without these the operating point falls back to
-* source stepping through the summer strings, which takes a minute per code.
-.nodeset v(taps)={vref/2} v(sum_i)={vref/2} v(sum_q)={vref/2} v(ladder_i)={vref/2} v(ladder_q)={vref/2}
-.nodeset v(vcm)={vref/2} v(out_i)={vref/2} v(out_q)={vref/2} v(pin_i)={vref/2} v(pin_q)={vref/2}
+* Every signal node rests near vref/2, and the bias core starts at its running voltages.
+* The amplifier and bias nets start where a first operating point of this run put them,
+* so Newton converges in a few steps instead of a second of source stepping.
+.nodeset v(taps)={vref/2} v(sum_i)={vref/2} v(sum_q)={vref/2} v(vcm)={vref/2}
+.nodeset v(fast_i)={vref/2} v(fast_q)={vref/2} v(slow_i)={vref/2} v(slow_q)={vref/2}
+.nodeset v(xbias.nbias)=0.32 v(xbias.pbias)={vdd - 0.5} v(xbias.vcasc)=0.6
+{starts}
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vreference vref 0 {vref}
+
+* TRIM CODE AND BAND CONTROLS
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
+{sources}
 
-* Every tap rests at vref/2, the average of its square wave
+* SUMMERS AND LADDERS
+* Every tap rests at vref/2, the average of its square wave.
 vtaps taps 0 dc {vref/2} ac 1
 xsummer {taps} sum_i sum_q 0 summer_array
-xladder_i sum_i ladder_i trim0 trim1 trim2 trim3 0 rc_ladder
-xladder_q sum_q ladder_q trim0 trim1 trim2 trim3 0 rc_ladder
+xfast_i sum_i fast_i trim0 trim1 trim2 trim3 fast_c0 fast_c1 fast_c2 0 rc_ladder
+xfast_q sum_q fast_q trim0 trim1 trim2 trim3 fast_c0 fast_c1 fast_c2 0 rc_ladder
+xslow_i sum_i slow_i trim0 trim1 trim2 trim3 rf_sel0 slow_c0 slow_c1 slow_c2 slow_c3 slow_c4 0 rc_ladder_scaled
+xslow_q sum_q slow_q trim0 trim1 trim2 trim3 rf_sel0 slow_c0 slow_c1 slow_c2 slow_c3 slow_c4 0 rc_ladder_scaled
 
 * AMPLIFIERS
 xbias ibias_i ibias_q vcm vdd vref 0 bias_gen
-xamp_i ladder_i vcm ibias_i 0 out_i out_i pin_i vdd 0 output_amp
-xamp_q ladder_q vcm ibias_q 0 out_q out_q pin_q vdd 0 output_amp
+xamp_i fast_i slow_i vcm ibias_i settle settle_boost rin_fast rin_slow
++ rf_sel0 rf_sel1 rf_sel2 rf_sel3 rf_sel4 bias_seg0 bias_seg1 bias_seg2 out_i out_i pin_i vdd 0 output_amp
+xamp_q fast_q slow_q vcm ibias_q settle settle_boost rin_fast rin_slow
++ rf_sel0 rf_sel1 rf_sel2 rf_sel3 rf_sel4 bias_seg0 bias_seg1 bias_seg2 out_q out_q pin_q vdd 0 output_amp
 
 * PIN LOADS
 cpin_i pin_i 0 20p
@@ -113,51 +197,138 @@ ctissue_q tissue_q 0 4.7n
 
 .control
 option temp={temp}
-save ladder_i ladder_q
-{chr(10).join(loop)}
+{chr(10).join(control)}
 .endc
 
 .end
 """
 
 
-# SEARCH
-def simulate(header, netlist, workdir, name, codes, temp, vdd, vref):
-    """Return {code: (fc_i_mhz, fc_q_mhz)}; raise on any failed run or measure."""
-    workdir.mkdir(parents=True, exist_ok=True)
+def run_deck(workdir, name, text, temp):
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
-    deck.write_text(bench_deck(header, netlist, codes, temp, vdd, vref))
+    deck.write_text(text)
     with open(log, "w") as out:
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text()
-    if run.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I):
-        raise RuntimeError(f"ngspice failed in {log}")
+    if run.returncode != 0 or FAILURE.search(text):
+        raise RuntimeError(f"ngspice failed, or an operating point or measure failed, in {log}")
     if f"TEMP = {float(temp):.6f}" not in text:
         raise RuntimeError(f"{log} did not run at {temp} C")
-
-    found = {}
-    for key, value in FIGURE.findall(text):
-        found[key] = float(value)
-    corners = {}
-    for code in codes:
-        pair = (found.get(f"fc_i_{code}"), found.get(f"fc_q_{code}"))
-        if None in pair or not all(math.isfinite(f) and f > 0 for f in pair):
-            raise RuntimeError(f"no -3 dB corner for code {code} in {log}")
-        corners[code] = (pair[0] / 1e6, pair[1] / 1e6)
-    return corners
+    return text
 
 
-def best_code(corners):
-    """The code whose I and Q average lies nearest the target; the lower code wins a tie."""
-    return min(corners, key=lambda code: (abs(sum(corners[code]) / 2 - TARGET_MHZ), code))
+# OPERATING POINT START
+def cell_nets(netlist, cell):
+    """Inner nets of a cell that touch a device other than a kit resistor, and the bottom
+    plates among them (the second terminal of a cap_cmim).
+
+    KLU refuses a nodeset on a net that joins kit resistors alone, since the resistor
+    model stamps no element on the diagonal of its terminals.
+    """
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    body = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise RuntimeError(f"{netlist} holds no subcircuit {cell}")
+    ports = set(body.group(1).split())
+    nets, plates = set(), set()
+    for line in body.group(2).splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xXmM":
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        if len(plain) < 2 or plain[-1].lower() in RESISTOR_MODELS:
+            continue
+        nets.update(plain[:-1])
+        if plain[-1].lower() == "cap_cmim":
+            plates.add(plain[1])
+    inner = nets - ports - {"0"}
+    return sorted(inner), sorted(inner & plates)
 
 
-def search(header, netlist, workdir, name, vref):
-    corners = simulate(header, netlist, workdir, name, CODES, SEARCH_TEMP, SEARCH_VDD, vref)
-    for code, (fc_i, fc_q) in corners.items():
-        print(f"{name} code {code:2d}: {fc_i:.3f} MHz (I), {fc_q:.3f} MHz (Q)", file=sys.stderr)
-    return best_code(corners)
+def start_voltages(header, netlist, workdir, name, temp, vdd, vref, point):
+    """Nodesets for the decks of one corner.
+
+    The amplifier and bias nets start where a first operating point put them, and the
+    ladder nets at vref/2, where they rest. Bottom plates get none: a plate rests at vss
+    or, held open by its keeper, at vref/2, and a start on the wrong one of the two
+    stalled Newton at ff for hundreds of iterations.
+    """
+    ladders = []
+    for cell, instances in LADDER_CELLS.items():
+        nets, plates = cell_nets(netlist, cell)
+        for net in sorted(set(nets) - set(plates)):
+            ladders += [(f"{instance}.{net}".lower(), vref / 2) for instance in instances]
+    control = settings(point, 7, vdd) + ["op", "print all"]
+    deck = bench_deck(header, netlist, control, temp, vdd, vref, ladders)
+    text = run_deck(workdir, name, deck, temp)
+    voltages = {key.lower(): float(value) for key, value in VOLTAGE.findall(text)}
+    started = list(ladders)
+    for cell, instances in STARTED_CELLS.items():
+        for net in cell_nets(netlist, cell)[0]:
+            for instance in instances:
+                node = f"{instance}.{net}".lower()
+                if node not in voltages:
+                    raise RuntimeError(f"no operating point for {node} in {workdir / name}.log")
+                started.append((node, voltages[node]))
+    return started
+
+
+# SEARCH
+class Corner:
+    """One process, temperature and supply, with its started operating point and its runs."""
+
+    def __init__(self, header, netlist, workdir, name, temp, vdd, vref):
+        self.header, self.netlist, self.workdir, self.name = header, netlist, workdir, name
+        self.temp, self.vdd, self.vref = temp, vdd, vref
+        self.started = start_voltages(header, netlist, workdir, f"{name}_start", temp, vdd, vref, MAIN_POINT)
+        self.corners = {}
+
+    def evaluate(self, codes):
+        """{(point, code): (fc_i_hz, fc_q_hz)} for every point at each code."""
+        jobs = [(point, code) for code in codes for point in POINTS if (point, code) not in self.corners]
+        if jobs:
+            control = ["save fast_i fast_q slow_i slow_q"]
+            for point, code in jobs:
+                control += analysis(point, code, self.vdd)
+            label = "_".join(str(code) for code in sorted({code for _, code in jobs}))
+            deck = bench_deck(self.header, self.netlist, control, self.temp, self.vdd, self.vref, self.started)
+            text = run_deck(self.workdir, f"{self.name}_code{label}", deck, self.temp)
+            found = {key: float(value) for key, value in FIGURE.findall(text)}
+            for point, code in jobs:
+                pair = (found.get(f"fc_i_p{point}_c{code}"), found.get(f"fc_q_p{point}_c{code}"))
+                if None in pair or not all(math.isfinite(f) and f > 0 for f in pair):
+                    raise RuntimeError(f"no -3 dB corner for point {point}, code {code} in {self.name}")
+                self.corners[point, code] = pair
+        return {key: self.corners[key] for key in self.corners if key[1] in codes}
+
+    def errors(self, code):
+        """Relative errors fc / (2.5 f0) - 1 of every point and output at one code."""
+        corners = self.evaluate([code])
+        return [fc / target_hz(point) - 1 for point in POINTS for fc in corners[point, code]]
+
+
+def search(corner):
+    """The code with the least worst error over every point and output.
+
+    More capacitance lowers every corner, so each error falls with the code. The worst
+    error is then least where the highest and the lowest error straddle zero evenly,
+    and a bisection on their sum finds the two codes on either side of that crossing.
+    """
+    low, high = -1, len(CODES)
+    while high - low > 1:
+        middle = (low + high) // 2
+        errors = corner.errors(middle)
+        balance = max(errors) + min(errors)
+        worst = max(abs(e) for e in errors)
+        print(f"{corner.name} code {middle:2d}: errors {100 * min(errors):+.2f} to {100 * max(errors):+.2f} %, "
+              f"worst {100 * worst:.2f} %", file=sys.stderr)
+        if balance > 0:
+            low = middle
+        else:
+            high = middle
+    candidates = [code for code in (low, high) if code in CODES]
+    return min(candidates, key=lambda code: (max(abs(e) for e in corner.errors(code)), code))
 
 
 def prepare(workdir):
@@ -207,29 +378,46 @@ def corner_bench():
     vref = float(os.environ.get("SIGNOFF_VREF", SEARCH_VREF))
     prepare(workdir)
 
-    code = search(header, netlist, workdir, "search", vref)
-
-    # The typical code comes from the kit's typical models, so it is searched here too.
+    # The search runs this process at 27 C and 1.2 V, and the untrimmed spread takes the
+    # code that the typical models give there.
+    searched = Corner(header, netlist, workdir, "search", SEARCH_TEMP, SEARCH_VDD, vref)
+    code = search(searched)
     if process == "tt":
         typical_code = code
     else:
-        typical_header = workdir / "header_tt.spice"
+        typical_header = workdir / "header_tt_search.spice"
         typical_header.write_text(kit_header("tt", SEARCH_TEMP, SEARCH_VDD, vref))
-        typical_code = search(typical_header, netlist, workdir, "search_tt", vref)
+        typical = Corner(typical_header, netlist, workdir, "search_tt", SEARCH_TEMP, SEARCH_VDD, vref)
+        typical_code = search(typical)
 
-    codes = sorted({code, typical_code})
-    corners = simulate(header, netlist, workdir, "corner", codes, temp, vdd, vref)
-    fc_i, fc_q = corners[code]
-    untrimmed = sum(corners[typical_code]) / 2
+    # AT THE RUN'S CORNER
+    if process == "tt" and temp == SEARCH_TEMP and vdd == SEARCH_VDD:
+        run = searched
+    else:
+        run = Corner(header, netlist, workdir, "corner", temp, vdd, vref)
+    corners = run.evaluate(sorted({code, typical_code}))
 
-    print(f"fc_i_mhz = {fc_i:.4f}")
-    print(f"fc_q_mhz = {fc_q:.4f}")
-    print(f"fc_untrimmed_mhz = {untrimmed:.4f}")
+    worst = 0.0
+    for point in POINTS:
+        target = target_hz(point)
+        for output, fc in zip("iq", corners[point, code]):
+            error = 100 * (fc / target - 1)
+            worst = max(worst, abs(error))
+            print(f"fc_{output}_p{point}_khz = {fc / 1e3:.3f}")
+            print(f"fc_error_{output}_p{point}_pct = {error:.3f}")
+    for point in POINTS:
+        untrimmed = sum(corners[point, typical_code]) / 2
+        print(f"fc_untrimmed_p{point}_pct = {100 * (untrimmed / target_hz(point) - 1):.3f}")
+    fc_i, fc_q = corners[MAIN_POINT, code]
+    print(f"fc_error_worst_pct = {worst:.3f}")
+    print(f"fc_i_mhz = {fc_i / 1e6:.4f}")
+    print(f"fc_q_mhz = {fc_q / 1e6:.4f}")
+    print(f"fc_untrimmed_mhz = {sum(corners[MAIN_POINT, typical_code]) / 2e6:.4f}")
     print(f"trim_code = {code}")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Trim search and -3 dB corner of the RC ladders.")
+    parser = argparse.ArgumentParser(description="Trim search and -3 dB corners of the RC ladders.")
     parser.add_argument("--write", action="store_true", help="search the three process corners through signoff and write trim/codes.sp")
     parser.add_argument("--config", default="signoff/denharm.toml", help="signoff configuration for --write")
     args = parser.parse_args()
@@ -238,7 +426,7 @@ def main():
             write_codes(args.config)
         else:
             corner_bench()
-    except (RuntimeError, KeyError, OSError) as error:
+    except (RuntimeError, KeyError, OSError, ValueError) as error:
         print(f"filter bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -68,7 +68,7 @@ def ladders(ground):
     """Both ladders of each output with the 1 MHz point's bank controls, from vpoint."""
     return "vpoint point_high 0 {vdd}\n" + "\n".join(
         f"xladder_{o} sum_{o} ladder_{o} trim0 trim1 trim2 trim3 point_high point_high point_high {ground} rc_ladder\n"
-        f"xscaled_{o} sum_{o} scaled_{o} trim0 trim1 trim2 trim3 {' '.join([ground] * 5)} {ground} rc_ladder_scaled"
+        f"xscaled_{o} sum_{o} scaled_{o} trim0 trim1 trim2 trim3 {' '.join([ground] * 6)} {ground} rc_ladder_scaled"
         for o in OUTPUTS)
 
 

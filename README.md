@@ -1,18 +1,22 @@
 # denharm
 
-denharm is a quadrature 1 MHz sine source for a wearable bio-impedance chip on IHP
-SG13G2. It delivers I and Q sinusoids of 200 mV peak at two pins by digital harmonic
-cancellation. A self-correcting 16-state Johnson counter at 16 MHz gives sixteen
-phases 22.5 degrees apart. Each output sums seven of them through rppd strings whose
-counts follow cos(22.5 degrees x k), which cancels every odd harmonic below the 15th.
-A trimmed third-order RC ladder removes H15 and H17, and a class-AB amplifier drives
-each pin through 1 kOhm.
+denharm is a quadrature sine source for a wearable bio-impedance chip on IHP SG13G2. It
+delivers I and Q sinusoids of 200 mV peak at two pins by digital harmonic cancellation,
+at ten output frequencies from 10 kHz to 10 MHz chosen by a static band code, with
+1 MHz as the main point. A self-correcting 16-state Johnson counter clocked at 16 f0
+gives sixteen phases 22.5 degrees apart. Each output sums seven of them through rppd
+strings whose counts follow cos(22.5 degrees x k), which cancels every odd harmonic
+below the 15th. A trimmed third-order RC ladder removes H15 and H17, and a class-AB
+amplifier drives each pin through 1 kOhm. Each output has two ladders on its sum node,
+the 1 MHz ladder for 1 to 10 MHz and a scaled ladder of ten times larger resistors for
+10 to 500 kHz, and the band code selects the ladder, its capacitor banks, the
+amplifier's feedback pair and its bias code.
 
 ```
- clk 16 MHz ─► johnson_counter ─16 phases─► square_drivers ─14 taps─► summer_array ─sum_i─► rc_ladder ─► output_amp ─► out_i
- rst_n ──────►   (8 flops)                  (retiming flops,            (I and Q rppd     ─sum_q─► rc_ladder ─► output_amp ─► out_q
-                                              0 / vref taps)              strings)                   ▲ trim[3:0]    ▲ vcm, bias
- vref 0.8 V ─────────────────────────────────► square_drivers, bias_gen (vcm = vref/2) ─────────────────────────────┘
+ clk 16 f0 ──► johnson_counter ─16 phases─► square_drivers ─14 taps─► summer_array ─sum_i─► rc_ladder, rc_ladder_scaled ─► output_amp ─► out_i
+ rst_n ──────►  (11 flops, band                (retiming flops,          (I and Q rppd    ─sum_q─► rc_ladder, rc_ladder_scaled ─► output_amp ─► out_q
+ band[3:0] ──►   decoder)  ─ bank, pair and bias controls ──────────────────────────────────────────▲ trim[3:0] ─────────────▲ vcm, bias
+ vref 0.8 V ─────────────────────────────────► square_drivers, bias_gen (vcm = vref/2) ─────────────────────────────────────────┘
 ```
 
 The datasheet (`doc/datasheet.md`) gives the pins, the figures over every corner with
@@ -23,23 +27,36 @@ notes.
 
 | cell | file | content |
 |---|---|---|
-| johnson_counter | `rtl/johnson_counter.sv`, written to SPICE by `make counter` | 8 flops, majority correction on stages 0 and 4, settle timer (1 flop) |
+| johnson_counter | `rtl/johnson_counter.sv` and `rtl/band_decoder.sv`, written to SPICE by `make counter` | 8-flop ring with majority correction on stages 0 and 4, settle timer of 16, 32 or 48 clocks (3 flops), band decoder |
 | square_drivers | `netlist/square_drivers.sp` | clock buffer, 14 retiming flops, identical predrivers, one leg for each string, dummy width up to the w0 load |
 | summer_array | `netlist/summer_array.sp` (written by `scripts/summer_netlist.py`), drawn by `scripts/summer_layout.py` | eight- and seven-unit strings of 27 kOhm rppd units, (2, 8), (0, 9), (1, 6), (2, 2) for w0 to w3, 716 units, common centroid with I and Q interleaved |
-| rc_ladder | `netlist/rc_ladder.sp` | C1 on the sum node, R2, C2, R3, C3, 4-bit cmim banks |
-| output_amp | `netlist/output_amp.sp` | folded-cascode PMOS input, class-AB output, settle switch across rhigh, mute switch across Rf, Rin = Rf = 50 kOhm, 1 kOhm to the pin |
+| rc_ladder | `netlist/rc_ladder.sp` | 1 MHz ladder for 1 to 10 MHz, C1 behind a series rppd resistor, a base bank for 10 MHz and banks added at 5, 2 and 1 MHz, each with 4-bit trim units |
+| rc_ladder_scaled | `netlist/rc_ladder_scaled.sp` | ladder of ten times larger resistors for 10 to 500 kHz, 34.7 kOhm in series after the sum node, a base bank for 500 kHz and banks added down to 10 kHz, each with 4-bit trim units, every bank off at 1 to 10 MHz |
+| output_amp | `netlist/output_amp.sp` | folded-cascode PMOS input with three switched segment groups, class-AB output, settle switches across rhigh (a second one at 5 and 10 MHz), Rin for each ladder and Rf for the scaled, 1, 2, 5 and 10 MHz points joined at the virtual ground by NMOS switches, shift resistors that hold the output at 1.25 vcm, 1 kOhm to the pin |
 | bias_gen | `netlist/bias_gen.sp` | weak-inversion beta multiplier with start-up, vcm divider |
 | denharm | `netlist/denharm.sp` | top level |
 
-The counter's `settle` output is high while `rst_n` is low and for 16 clocks (1 us)
-after its release. While it is high, each amplifier's switch puts 10 kOhm across the
-rhigh that biases the NMOS output gate, and a second switch shorts Rf, so the output
-rests at vcm and the coupling capacitor reaches its quiescent voltage in about 0.3 us
-instead of 8 us. The pins therefore carry no signal and no offset until 1 us after the
-reset release. At ss and 0 C the bias needs about 2.3 us after a 1 us supply ramp, so
-`rst_n` must be held low for at least 1.5 us after the supply reaches 1.08 V. Released
-at the end of a 1 us ramp, the output current takes 10.4 us to settle at ss_cold,
-against 1.6 us with the rule kept.
+## Band code
+
+`band[3:0]` is static and may change only while `rst_n` is low. Codes 10 to 15 run as
+the 1 MHz point.
+
+| band | f0 | clk | ladder | feedback pair | bias code | settle window |
+|---|---|---|---|---|---|---|
+| 0 to 5 | 10, 20, 50, 100, 200, 500 kHz | 0.16 to 8 MHz | scaled, six bank states | scaled (500 kOhm) | 0 | 16 clocks |
+| 6 | 1 MHz | 16 MHz | 1 MHz, all banks | 1 MHz (50 kOhm) | 0 | 16 clocks |
+| 7 | 2 MHz | 32 MHz | 1 MHz, banks for 2 MHz | gain x1.02 | 1 | 32 clocks |
+| 8 | 5 MHz | 80 MHz | 1 MHz, banks for 5 MHz | gain x1.15 | 2 | 48 clocks |
+| 9 | 10 MHz | 160 MHz | 1 MHz, base bank | gain x1.52 | 3 | 48 clocks |
+
+The counter's `settle` output is high while `rst_n` is low and for the window after its
+release. While it is high, a switch across each amplifier's rhigh (with a second one at 5
+and 10 MHz) lets the class-AB coupling capacitor reach its quiescent voltage quickly, and
+the input resistors' switches are open, so the output rests at its DC level of 1.25 vcm
+(0.5 V) with no signal. The output DC level is the same at every point, so a change of
+band never steps the off-chip 100 nF. At ss and 0 C the bias needs about 2.3 us after a
+1 us supply ramp, so `rst_n` must be held low for at least 1.5 us after the supply
+reaches 1.08 V.
 
 ## Results
 
