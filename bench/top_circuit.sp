@@ -5,9 +5,10 @@
 .include $ROOT/bench/step_schedule.sp
 
 * SOLVER
-* trtol=20 and a step limit of 8 ns between clock edges took 27% off a tt run. Against
-* trtol=7 and 2 ns, no harmonic H2 to H13 of either pin moved by more than -100 dBc as a
-* phasor, the fundamental by 0.09 mV and the I/Q phase by 0.0003 degree.
+* trtol=20 and a step limit of 8 ns between clock edges took 16% off a tt run at
+* 1 MHz. Against trtol=7 and 2 ns, no harmonic H2 to H13 of either pin moved by more
+* than -93.6 dBc as a phasor, the fundamental by 0.09 mV and the I/Q phase by 0.0002
+* degree.
 .option method=gear klu reltol=1e-3 gminsteps=0 trtol=20
 
 * The operating point is the counter's reset state with the amplifiers muted at their

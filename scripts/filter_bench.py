@@ -18,6 +18,7 @@ MODELS = PDK / "libs.tech/ngspice/models"
 F0_HZ = [10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6]
 POINTS = range(len(F0_HZ))
 FAST_POINTS = range(6, 10)
+MAIN_TOLERANCE = 0.08  # the 1 MHz point's rows, 2.3 to 2.7 MHz
 MAIN_POINT = 6
 CORNER_RATIO = 2.5
 
@@ -316,9 +317,18 @@ def search(corner):
     and a bisection on their sum finds the two codes on either side of that crossing.
     """
     low, high = -1, len(CODES)
+    failed = set()
     while high - low > 1:
         middle = (low + high) // 2
-        errors = corner.errors(middle)
+        try:
+            errors = corner.errors(middle)
+        except RuntimeError as error:
+            # An operating point that needs ngspice's fallback is no figure. Such codes
+            # lie at the low end, so the search goes on above them.
+            print(f"{corner.name} code {middle:2d}: not taken, {error}", file=sys.stderr)
+            failed.add(middle)
+            low = middle
+            continue
         balance = max(errors) + min(errors)
         worst = max(abs(e) for e in errors)
         print(f"{corner.name} code {middle:2d}: errors {100 * min(errors):+.2f} to {100 * max(errors):+.2f} %, "
@@ -327,8 +337,25 @@ def search(corner):
             low = middle
         else:
             high = middle
-    candidates = [code for code in (low, high) if code in CODES]
-    return min(candidates, key=lambda code: (max(abs(e) for e in corner.errors(code)), code))
+    candidates = [code for code in (low, high) if code in CODES and code not in failed]
+    code = min(candidates, key=lambda code: (max(abs(e) for e in corner.errors(code)), code))
+
+    # The 1 MHz point keeps its own rows, so the code moves towards them where the
+    # least worst error would leave that point more than 8% off.
+    while True:
+        main = [fc / target_hz(MAIN_POINT) - 1 for fc in corner.evaluate([code])[MAIN_POINT, code]]
+        step = 1 if max(main) > MAIN_TOLERANCE else (-1 if min(main) < -MAIN_TOLERANCE else 0)
+        if step == 0 or code + step not in CODES:
+            return code
+        try:
+            corner.evaluate([code + step])
+        except RuntimeError as error:
+            # An operating point that needs ngspice's fallback is no figure, so the
+            # search stops at the last code that gave one.
+            print(f"{corner.name} code {code + step:2d}: not taken, {error}", file=sys.stderr)
+            return code
+        code += step
+        print(f"{corner.name} code {code:2d}: stepped for the 1 MHz point", file=sys.stderr)
 
 
 def prepare(workdir):
@@ -347,8 +374,10 @@ def write_codes(config):
         )
         sys.stdout.write(run.stdout)
         log = ROOT / f"build/signoff/{Path(config).stem}.sim.filter/spec/filter/{corner}/command.log"
+        # signoff sim exits non-zero on a missed row too, which says nothing of the search.
         found = re.findall(r"^trim_code = (\d+)$", log.read_text(), re.M) if log.is_file() else []
-        if run.returncode != 0 or len(found) != 1:
+        ran = f"filter {corner}:" in run.stdout
+        if not ran or len(found) != 1:
             raise RuntimeError(f"the filter bench at {corner} printed no trim code ({log})")
         codes[process] = int(found[0])
 

@@ -1,31 +1,34 @@
 # denharm datasheet
 
-denharm is a quadrature 1 MHz sine source for a wearable bio-impedance chip on IHP
-SG13G2. It delivers I and Q sinusoids of 200 mV peak at two pins, Q lagging I by 90
-degrees, with THD below -65 dBc at the three corners and below -64 dBc at the
-crossings of the ranges. The sines are made by digital harmonic cancellation. A
-self-correcting 16-state Johnson counter at 16 MHz gives sixteen phases 22.5 degrees
-apart. Flip-flops retime seven of them for each output, and square drivers switch each
-tap between ground and vref. Each output sums its taps through rppd strings whose
+denharm is a quadrature sine source for a wearable bio-impedance chip on IHP SG13G2. It
+delivers I and Q sinusoids of 200 mV peak at two pins, Q lagging I by 90 degrees, at
+ten output frequencies from 10 kHz to 10 MHz chosen by a static band code (Frequency
+plan). The 1 MHz point is the main one, and the tables below give it unless they name
+another point. The sines are made by digital harmonic cancellation. A self-correcting
+16-state Johnson counter clocked at 16 f0 gives sixteen phases 22.5 degrees apart.
+Flip-flops retime seven of them for each output, and square drivers switch each tap
+between ground and vref. Each output sums its taps through rppd strings whose
 conductances follow 1, 0.9239, 0.7071 and 0.3827, which cancels every odd harmonic
-below the 15th. A third-order RC ladder with a 4-bit trim takes H15 and H17 down, and
-an inverting two-stage class-AB amplifier drives each pin through 1 kOhm.
+below the 15th. A third-order RC ladder with a 4-bit trim takes H15 and H17 down (the
+1 MHz ladder for 1 to 10 MHz, a scaled ladder for 10 to 500 kHz), and an inverting
+two-stage class-AB amplifier drives each pin through 1 kOhm.
 
 ```
- clk 16 MHz ─► johnson_counter ─16 phases─► square_drivers ─14 taps─► summer_array ─sum_i─► rc_ladder ─► output_amp ─► out_i
- rst_n ──────►   (8 flops)                  (retiming flops,            (I and Q rppd     ─sum_q─► rc_ladder ─► output_amp ─► out_q
-                                              0 / vref taps)              strings)                   ▲ trim[3:0]    ▲ vcm, bias
- vref 0.8 V ─────────────────────────────────► square_drivers, bias_gen (vcm = vref/2) ─────────────────────────────┘
+ clk 16 f0 ──► johnson_counter ─16 phases─► square_drivers ─14 taps─► summer_array ─sum_i─► rc_ladder, rc_ladder_scaled ─► output_amp ─► out_i
+ rst_n ──────►  (11 flops, band                (retiming flops,          (I and Q rppd    ─sum_q─► rc_ladder, rc_ladder_scaled ─► output_amp ─► out_q
+ band[3:0] ──►   decoder)  ─ bank, pair and bias controls ──────────────────────────────────────────▲ trim[3:0] ─────────────▲ vcm, bias
+ vref 0.8 V ─────────────────────────────────► square_drivers, bias_gen (vcm = vref/2) ─────────────────────────────────────────┘
 ```
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| clk | input | 16 MHz clock, 0 to vdd, 50% duty |
-| rst_n | input | asynchronous reset, active low; the pins rest at vcm while it is low and for 16 clocks after its release |
-| trim0 to trim3 | input | ladder trim code, trim0 the least significant bit, static, 0 or vdd |
-| out_i, out_q | output | 1 MHz sines of 200 mV peak around 0.4 V, each through 1 kOhm on chip |
+| clk | input | 16 f0 (160 kHz to 160 MHz), 0 to vdd, 50% duty |
+| rst_n | input | asynchronous reset, active low; the pins rest at their DC level while it is low and for the settle window after its release |
+| band0 to band3 | input | point of the frequency plan, band0 the least significant bit, static, changed only while rst_n is low |
+| trim0 to trim3 | input | ladder trim code, trim0 the least significant bit, static, 0 or vdd, one code for every point |
+| out_i, out_q | output | sines of 200 mV peak around 1.25 vcm (0.5 V), each through 1 kOhm on chip |
 | vdd | supply | 1.08 to 1.32 V |
 | vref | reference | 0.8 V, the high level of the taps and the source of vcm |
 | vss | ground | |
@@ -37,7 +40,7 @@ an inverting two-stage class-AB amplifier drives each pin through 1 kOhm.
 | supply vdd | 1.08 to 1.32 V |
 | temperature | 0 to 85 C |
 | reference vref | 0.8 V |
-| clock | 16 MHz |
+| clock | 16 f0, 160 kHz to 160 MHz |
 | load at each pin | 20 pF, then 100 nF in series with 10 kOhm and an electrode of 1 kOhm plus 2 kOhm in parallel with 4.7 nF |
 
 The benches run three corners:
@@ -212,16 +215,21 @@ takes 1170 um² of cells once hold buffers are in.
 - **vref.** The amplitude is proportional to vref (0.254 of it at the pin at tt), so
   vref's accuracy and noise pass straight to the output. The benches drive vref through
   1 Ohm with 100 nF at the pin, and it draws 58 to 69 uA with the tap edges on it.
-- **Clock.** 16 MHz, 0 to vdd, with 1 ns edges through 50 Ohm in the benches. The
+- **Clock.** 16 f0, 0 to vdd, with 1 ns edges through 50 Ohm in the benches. The
   drivers buffer it and clock the counter from their own buffer, so the retiming flops
   and the counter share one edge. The output frequency is the clock divided by 16.
 - **Reset.** Hold rst_n low for at least 1.5 us after vdd reaches 1.08 V. The pins
-  rest at vcm during reset and for 1 us after it.
+  rest at their DC level during reset and for the settle window after it (16 clocks up
+  to 1 MHz, 32 at 2 MHz, 48 at 5 and 10 MHz).
+- **Band.** Change band0 to band3 only while rst_n is low. The band sets the amplifier's
+  bias and the class-AB gate's running point, which the settle window after the
+  release re-establishes. The DC level is the same at every point, so a band change
+  never steps the off-chip capacitor.
 - **Trim.** Drive trim0 to trim3 statically from a register or fuses, with the code
   of the die's process corner (Trim). Both outputs share the code.
 - **Load.** Each pin has 1 kOhm on chip and expects an off-chip 100 nF coupling
   capacitor. The amplifier is stable into the specified load at every corner. The
-  pins' DC level is vcm (0.4 V), and the off-chip capacitor should be charged to it
+  pins' DC level is 1.25 vcm (0.5 V) at every point, and the off-chip capacitor should be charged to it
   before the measurement, since it charges through 13 kOhm (1.3 ms).
 - **Supply.** vdd draws 274 uA at tt and 446 uA at ff_hot. The benches drive it
   through 0.5 Ohm.
