@@ -142,7 +142,7 @@ model-mc: counter gds $(MODEL_RECORDS)
 	  --samples $(MODEL_SAMPLES) --seed $(SEED) --csv doc/model_mc.csv
 
 # NOISE
-# Output noise of both pins by .noise about one held state of the cycle, and the check that
+# Output noise of both pins at point BAND by .noise about one held state of the cycle, and the check that
 # the kit's resistors make noise and its capacitors none, outside CI. --schematic keeps
 # the schematic summer, because the extracted array needs KLU and KLU breaks .noise.
 NOISE_CONFIG := $(BUILD)/noise.toml
@@ -152,7 +152,7 @@ $(NOISE_CONFIG): scripts/noise.toml
 	cp $< $@
 
 noise: $(NOISE_CONFIG)
-	$(SIGNOFF) sim $(NOISE_CONFIG) passive_noise noise --corner tt,ss_cold,ff_hot --samples 0 --schematic -j 2
+	$(SIGNOFF) sim $(NOISE_CONFIG) passive_noise noise --corner tt,ss_cold,ff_hot --samples 0 --schematic -j 2 --at band=$(BAND)
 
 # DATASHEET PLOTS
 # The top bench at tt and the amplifier loops at three corners, then the plots in doc/plots

@@ -783,3 +783,97 @@ Compensation slips that move no row
   row of its own (amp_loop_gain, at every corner), and the fault is the capacitor at
   three times its size (2.4 pF), which gives 2.7, 2.1 and 3.7 at tt, ss_cold and
   ff_hot.
+
+Frequency plan
+--------------
+
+Idle scaled ladder charging through the window
+  At 1 MHz the pins drifted by 1.24 mV over the analysed period (top bench, tt, first
+  cut of the ladders), against 12 uV before the plan. The counter's reset state holds
+  every tap low, so every ladder capacitor starts at 0 V and charges to the sum node's
+  0.4 V after the release. The idle scaled ladder did so through its 34.7 kOhm and
+  larger resistors, microseconds after the window. With the scaled ladder's capacitors
+  left out the drift fell to 78 uV, and an amplifier that mutes by shorting Rf in place
+  of opening Rin drifted as much, so the mute was not the cause. The scaled ladder's
+  base bank now has its own bottom-plate switch on rf_sel0 (points 0 to 5), so at 1 to
+  10 MHz every one of its banks floats. The drift went from 84.6 to 72.6 uV at 1 MHz and
+  from 292 to 166 uV at 10 MHz (top bench, tt, with the ladders and amplifier of this
+  change). What is left at 10 MHz is above the 125 uV of the plan row and stays listed.
+
+Falling clock edges alone in the step schedule
+  Breakpoints only around the edge on which the flops take their data stopped the top
+  bench with 'timestep too small' 15 s into the run. Both edges keep their breakpoints.
+
+Solver settings of the top and summer benches
+  trtol=20 and an 8 ns step limit between clock edges took 309 s to 260 s off the top
+  bench at 1 MHz and tt. Against trtol=7 and 2 ns no harmonic H2 to H13 of either pin
+  moved by more than -93.6 dBc as a phasor, the fundamental by 0.09 mV and the I/Q
+  phase by 0.0002 degree, inside the bench-change bounds (-90 dBc, 0.5 mV, 0.02
+  degree), so the top bench keeps them. The same settings in the summer bench moved
+  HD3 of I from -76.7 to -74.5 dBc (-80.9 dBc as a phasor), so the summer bench keeps
+  its own.
+
+Trim search against the 1 MHz rows
+  With every point in the search, the code of least worst error at tt (code 4) put the
+  1 MHz point at 2.728 MHz, outside its locked rows of 2.3 to 2.7 MHz. The search now
+  moves the code towards the 1 MHz point until it lies within 8%, which gives code 5 at
+  tt (2.641 MHz) and leaves the worst point 13.5% off.
+
+Filter bench operating point at ss_cold
+  At ss_cold the filter bench's operating point at code 0 and at the corner's own
+  1.08 V and 0 C needs ngspice's transient fallback after source stepping fails, also
+  with gmin stepping allowed. The bench counts that as a failure, so it prints no
+  corner at ss_cold. The search now skips a code that fails, and the corner run stays
+  open (``signoff/pending``).
+
+make trim stopped on a missed row
+  ``make trim`` took a non-zero exit of ``signoff sim`` as a failed search, so a row
+  that missed (the 1 MHz corner at tt) stopped it. It now needs only that the bench ran
+  and printed one code.
+
+Open banks' bottom plates fill the 500 kHz point
+  The first scaled ladder, ten times today's with the same shape, could not reach its
+  500 kHz corner. The bottom plates of the open banks (about 0.6 to 0.9% of their
+  area, estimated from the kit's rfcmim oxide term), Rin_slow's own capacitance, the
+  wire and the keeper well already exceeded the node's capacitance, and the base banks
+  shrank to the least cmim. R3 went down to 187.5 kOhm and capacitance moved from C1
+  to C2 and C3 at the same total area, and each bank's bottom plates are estimated as
+  one compact block. The base is sized against about 50% of open-bank plates at
+  500 kHz, and the point moves about 8% for a 20% error in that estimate, which only
+  the drawn ladder can settle.
+
+Wide bank switches stalled the operating point
+  With 2 to 2.4 um bank switches the operating point at ff needed 75 to 160 Newton
+  iterations whenever an open bank carried trim units that were on, and the filter
+  deck fell back to source stepping and once to the transient fallback. Those plates
+  form a group held only by the bank's keeper against the switch's leakage. Bank
+  switches of 0.5 um converge in under 25 iterations at every corner, and their
+  1.8 kOhm stays under 0.07 rad at the highest corner each bank serves.
+
+Bottom plates need no nodeset
+  A bottom plate rests at vss with its switch closed and at its top plate's vref/2
+  when held open, so one nodeset is wrong for half the jobs of a deck, and a wrong
+  start on a plate stalled Newton at ff. The filter bench sets the amplifier and bias
+  nets from a first operating point of the run and the ladder signal nets at vref/2,
+  and leaves the plates alone.
+
+KLU rejects nodesets and .ic on nets between kit resistors
+  A nodeset or .ic on a net that joins rppd units alone stopped the run ("needed
+  element doesn't exist in the matrix"), because the resistor model stamps nothing on
+  the diagonal of its terminals. The filter bench picks its nets from the devices they
+  touch, and the summer bench starts only nets that touch a capacitor or a MOS.
+
+Summer bench cost
+  Both ladders on each sum node add 576 MOS to the summer transient. At the same
+  11,150 iterations the matrix load rose from 41 to 76 s and a run from 59 to 100 s
+  of CPU at tt. The window starting at 0.25 us agrees with one 2 us later within
+  -100 dBc for every harmonic.
+
+Ladders tuned against the first-cut amplifier
+  The ladders' banks were sized with the first-cut amplifier as their load, where they
+  met the filter row at every corner (worst 1.71, 3.47 and 2.67% at tt, ss_cold and
+  ff_hot, codes 7, 2 and 13). The amplifier of this change presents another load at
+  each point (its Rin of 40 units of 1.25 kOhm, its shift resistors and its segments),
+  and with it the same ladders spread from -13.5 to +5.7% at tt at their best code
+  (filter bench, tt). The banks must be sized again against this amplifier, and the
+  filter rows stay listed until then.

@@ -60,16 +60,16 @@ def commit():
 
 def main():
     parser = argparse.ArgumentParser(description="Figures of the make plan runs, one row a point and corner.")
-    parser.add_argument("--folder", required=True, help="signoff sim --out folder of the plan runs")
+    parser.add_argument("--folder", required=True, nargs="+", help="signoff sim --out folders of the plan runs")
     parser.add_argument("--csv", required=True)
     parser.add_argument("--command", default="make plan")
     args = parser.parse_args()
 
-    root = Path(args.folder)
+    roots = [Path(folder) for folder in args.folder]
     rows, missed = [], []
     for corner in CORNERS:
         for point in POINTS:
-            found = sorted(root.glob(f"**/spec/top/{corner}_band_{point}*"))
+            found = sorted(run for root in roots for run in root.glob(f"spec/top/{corner}_band_{point}*"))
             row = {"corner": corner, "band": point, "f0_khz": F0_KHZ[point]}
             figures = run_figures(found[0]) if len(found) == 1 else {}
             if any(name not in figures for name in COLUMNS):
