@@ -5,8 +5,9 @@ The architecture was reviewed before design work, by hand calculation (findings 
 10), and again after the first transistor-level circuit, from its netlists, its
 clean-clone ``signoff run`` and one longer top run (findings 11 to 15), then after the
 summer array was drawn, from a clean-clone ``.ci/run`` and its run folders (findings
-16 to 20), and once more on the plan for the model, the flow and the faults (findings
-21 to 25). The table keeps
+16 to 20), once more on the plan for the model, the flow and the faults (findings
+21 to 25), and on the frequency plan from 10 kHz to 10 MHz (findings 26 to 32). The
+table keeps
 each finding with its failing case, its severity, the fix, and the bench that now
 covers it. Figures of findings 1 to 10 are schematic figures of the first circuit at
 tt, from the ``signoff run`` of 2026-12-22 before the weight set changed. Figures of
@@ -242,3 +243,61 @@ findings 11 to 25 name their own run.
        settle_pin_drift_uv) at every corner and seed
      - top at tt: at most -118.1 dBc, 0.4 uV and 0.0003 degree against the old deck;
        drift 0.077 mV and 12.1 uV
+   * - 26
+     - The 1 MHz ladder and one feedback pair serve 2 to 10 MHz, so the pin follows the
+       pin network's 0.89, 0.79 and 0.60 and gets 177 mV at 5 MHz and 134 mV at 10 MHz
+     - serious
+     - own feedback resistors for 2, 5 and 10 MHz (gain x1.02, x1.15, x1.52), each joined
+       at the virtual ground, and one raised output DC level at every point
+     - top at 10 MHz (fund_i_mv, fund_q_mv, tt, CI); ``make plan`` at every point and
+       corner; amp_loop for every pair
+     - fundamental at 10 MHz 194.2 and 195.1 mV, at 5 MHz 194.2 and 194.9 mV (CI and ``make plan`` at tt, commit aaf454b)
+   * - 27
+     - Equal capacitor slices cannot scale a node that carries fixed capacitance, so the
+       corner comes out 19 to 43% low at 10 MHz with one trim code
+     - serious
+     - unequal banks sized against each node's fixed capacitance, C1 of the 1 MHz ladder
+       behind a series resistor off the sum node, and trim bits on every bank
+     - filter (fc_error_worst_pct at every point and corner, row at most 8%)
+     - worst error 13.5% at tt and 16.8% at ff_hot, ss_cold not measured, with banks sized against the first-cut amplifier (CI); listed in ``signoff/pending``
+   * - 28
+     - A ladder of x100 resistors carries as much capacitance of its own as the 50 kHz
+       point needs
+     - serious
+     - one scaled ladder of x10 resistors, none above about 500 kOhm, its capacitance
+       from about x10 to x0.2 of the 1 MHz ladder's
+     - filter (fc_error_worst_pct)
+     - the scaled ladder's largest resistor is 187.5 kOhm; its six points lie within 0.1% of each other at the code (filter bench, tt, CI)
+   * - 29
+     - A bias code that scales today's devices raises gm by only x3.5 at x8 current, and
+       the loop gain at 2 f0 comes to 2.0 at 10 MHz and ss_cold
+     - serious
+     - the bias code switches whole unit segments of the input pair, tail and fold; the
+       replica stays at 5 uA; the virtual-ground switch and each pair's Cf are sized for
+       the new crossover
+     - amp_loop (pm_worst_deg, loop_gain_2f0_worst at every corner, rows at least 60
+       degrees and 4)
+     - worst phase margin 70.4, 71.2 and 70.9 degrees and worst loop gain at 2 f0 6.03, 4.79 and 7.90 at tt, ss_cold and ff_hot (amp_loop, ``signoff sim`` of commit aaf454b)
+   * - 30
+     - Every amplifier current x8 at 10 MHz needs about 2.6 mW against 1.44 mW
+     - serious
+     - only the first stage and fold scale, and the output stage keeps its quiescent
+       current
+     - top at 10 MHz (power_mw, tt, CI, row at most 1.44 mW); ``make plan``
+     - 1.429 mW at 10 MHz against 1.44 mW, 0.769 mW at 5 MHz (top bench, tt, CI and ``make plan``)
+   * - 31
+     - 333 mV at the output does not fit around 0.4 V at 1.08 V, and a DC level that
+       changes by band steps the off-chip 100 nF
+     - serious
+     - one raised DC level at every point, held by the mute through the settle window
+     - top at 10 MHz (fundamental, THD); amp_dc_state (distance from the designed
+       level, every corner); ``make plan`` (DC level of every point)
+     - DC level 499.6 to 499.8 mV at every point at tt (``make plan``); rail starts 1.2 to 1.6 mV from the designed level (amp_dc_state)
+   * - 32
+     - A fixed settle window of at least 1 us makes the 10 MHz run about 270 clocks, too
+       long for CI
+     - serious
+     - the window is a clock count for each point (16, 32 or 48 clocks) with a
+       lower-resistance settle path at 5 and 10 MHz, so the 10 MHz run ends 109 clocks in
+     - top at 10 MHz (settle_pin_drift_uv, tt, CI, row at most 125 uV); the CPU record
+     - the 10 MHz run ends 109.2 clocks in and took about 10 core-minutes; its pins drift 166 uV over the period against the row's 125 uV, listed in ``signoff/pending``

@@ -61,120 +61,70 @@ reaches 1.08 V.
 ## Results
 
 The summer array is drawn, and `signoff run signoff/summer_array.toml` signs it off
-(SIGNOFF PASS: DRC, LVS, extraction, HD3 of the extracted array at three corners and its
-planted fault). Every bench that holds the array simulates the extracted one, and every
-other block is schematic. Unless a row says otherwise, the figures come from the
-clean-clone `.ci/run` of 2026-12-23 (`signoff run signoff/denharm.toml`).
+(DRC, LVS, extraction, HD3 of the extracted array at three corners and its planted
+fault). Every bench that holds the array simulates the extracted one, and every other
+block is schematic. "CI" below is the clean-clone `.ci/run` of commit aaf454b on
+2026-12-24 (`signoff run` of both configurations, empty HOME). It ran with an empty
+pending list and ended in SIGNOFF FAIL on exactly the four rows now listed in
+`signoff/pending`, so with that list the verdict is SIGNOFF OPEN, not SIGNOFF PASS.
 
 | figure | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
-| THD H2 to H13, I pin | at most -50 dBc | -67.4 dBc | -66.4 dBc | -66.6 dBc | extracted summer, CI |
-| THD H2 to H13, Q pin | at most -50 dBc | -67.3 dBc | -66.0 dBc | -66.9 dBc | extracted summer, CI |
-| fundamental, I and Q pins | 180 to 220 mV | 203.5, 203.7 mV | 201.9, 202.3 mV | 205.3, 205.5 mV | extracted summer, CI |
-| I/Q phase error | within 1 degree | -0.08 degree | -0.09 degree | -0.06 degree | extracted summer, CI |
-| I/Q phase error, 8 seeds at tt | within 1 degree | -0.41 degree worst (seed 5) | | | extracted summer, CI |
-| HD2 at the pins (stretch at tt) | at most -65 dBc | -68.6, -68.0 dBc | -67.1, -66.5 dBc | -68.0, -67.7 dBc | extracted summer, CI |
-| power from vdd and vref | at most 0.72 mW at tt | 0.380 mW | 0.262 mW | 0.644 mW | extracted summer, CI |
-| drift of the NMOS gate and the pin over the analysed period | none | 0.077 mV, 12.1 uV | 0.060 mV, 21.1 uV | 0.130 mV, 8.9 uV | extracted summer, CI |
-| largest change of H2 to H13 against a window 62 us later | at most -90 dBc | -100.9 dBc | -95.7 dBc | -104.5 dBc | extracted summer, `make -j3 long-run` of 2026-12-23 |
-| HD3 at the sums, 30 seeds at tt | at most -50 dBc | -71.2 dBc worst (I, seed 22) | | | extracted, CI |
-| HD3 of the drawn array alone | at most -50 dBc | -76.3 dBc | -75.8 dBc | -76.7 dBc | extracted, CI (`signoff/summer_array.toml`) |
-| filter corner, trimmed | 2.3 to 2.7 MHz | 2.479 MHz (code 7) | 2.546 MHz (code 1) | 2.471 MHz (code 14) | extracted summer, CI |
-| amplifier phase margin | at least 60 degrees | 106.4 degrees | 103.5 degrees | 111.2 degrees | extracted summer, CI |
-| amplifier loop gain at 2 MHz | at least 4 | 7.48 | 5.72 | 10.30 | extracted summer, CI |
-| rail starts of the amplifier, spread | at most 5 mV | 0.0003 mV | 0.0005 mV | 0.0002 mV | extracted summer, CI |
-| beta-multiplier current after a ramp | at least 1 uA | 5.04 uA | 3.89 uA | 7.86 uA | schematic, CI |
-| output current settling after a 1 us ramp, rst_n held 1.5 us | none (aim 5 us) | 0.83 us | 1.63 us | 0.41 us | schematic, CI |
-| the same, rst_n released at the end of the ramp | none (aim 5 us) | 1.0 us | 10.4 us | 0.41 us | schematic, CI |
-| model THD against the transistors, worse pin | at most 3 dB at tt | 0.43 dB | | | model and extracted summer, CI |
-| model THD, I and Q pins | none | -67.4, -67.8 dBc | | | model, CI |
-| model THD over every trim code | none | -66.7 to -68.0 dBc | -66.3 to -67.3 dBc | -65.9 to -67.0 dBc | model, `make model-sweep` of 2026-12-23 |
-| model I/Q phase error, 1000 samples at tt | none | 0.29 degree sigma, 0.98 degree worst | | | model, `make model-mc SEED=7` of 2026-12-23 |
-| counter bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | | | RTL, CI |
-| routed counter: router violations, setup and hold slack at the slow and fast Liberty | 0, at least 0 ns | 0; 28.49, 0.30 ns; 30.09, 0.12 ns | | | routed, CI |
-| output noise density at 1 MHz, each pin | none | 76.8 nV/sqrt(Hz) | 70.5 nV/sqrt(Hz) | 88.4 nV/sqrt(Hz) | schematic, `make noise` of 2026-12-23 (estimate) |
+| THD H2 to H13 at 1 MHz, worse pin | at most -50 dBc | -69.3 dBc | -68.4 dBc | -67.7 dBc | extracted summer, CI |
+| fundamental at 1 MHz, I and Q pins | 180 to 220 mV | 203.0, 203.5 mV | 201.1, 201.8 mV | 205.5, 205.7 mV | extracted summer, CI |
+| I/Q phase error at 1 MHz | within 1 degree | -0.10 degree | -0.13 degree | -0.05 degree | extracted summer, CI |
+| I/Q phase error, 8 seeds at tt | within 1 degree | -0.60 degree worst (seed 1) | | | extracted summer, CI |
+| HD2 at the pins (stretch at tt) | at most -65 dBc | -71.7, -71.9 dBc | | | extracted summer, CI |
+| power from vdd and vref at 1 MHz | at most 0.72 mW at tt | 0.436 mW | 0.303 mW | 0.723 mW | extracted summer, CI |
+| drift of a pin over the analysed period at 1 MHz | none | 72.6 uV | 60.5 uV | 58.5 uV | extracted summer, CI |
+| 1 MHz ladder corner, trimmed, I | 2.3 to 2.7 MHz | 2.642 MHz (code 5) | not measured | 2.615 MHz (code 12) | extracted summer, CI |
+| worst ladder corner error, every point, one code | at most 8% | 13.5% | not measured | 16.8% | extracted summer, CI |
+| amplifier phase margin at 1 MHz, worst over every point | at least 60 degrees | 84.5, 70.4 degrees | 82.3, 71.2 degrees | 87.8, 70.9 degrees | extracted summer, `signoff sim` of commit aaf454b |
+| loop gain at 2 MHz at 1 MHz, worst at 2 f0 over every point | at least 4 | 7.00, 6.03 | 5.42, 4.79 | 9.25, 7.90 | extracted summer, `signoff sim` of commit aaf454b |
+| rail starts: spread, distance from the 0.5 V level | at most 5 mV each | 0.0009, 1.21 mV | 0.0011, 1.64 mV | 0.0007, 1.56 mV | extracted summer, `signoff sim` of commit aaf454b |
+| 10 kHz at tt: THD, fundamentals, I/Q, power | -50 dBc, 180 to 220 mV, 1 degree, 0.72 mW | -73.1 dBc, 219.5, 219.5 mV, -0.001 degree, 0.410 mW | | | extracted summer, CI |
+| 10 MHz at tt: THD, fundamentals, I/Q, power | -50 dBc, 180 to 220 mV, 1 degree, 1.44 mW | -64.4 dBc, 194.2, 195.1 mV, 0.10 degree, 1.429 mW | | | extracted summer, CI |
+| pin drift over the period at 10 kHz and 10 MHz | at most 125 uV | 49.5 uV, 165.6 uV (missed) | | | extracted summer, CI |
+| beta-multiplier current after a ramp | at least 1 uA | 5.04 uA | | | schematic, CI |
 
-"CI" is the clean-clone `.ci/run` of 2026-12-23 on commit a3a9d75
-(`signoff run signoff/denharm.toml` and `signoff/summer_array.toml`); the same run of
-commit 551c623 gave the same figures. The top bench
-analyses one period, 1.575 to 2.575 us, 0.55 us after the settle window closes. The
-long runs showed that window settled at every corner: each harmonic H2 to H13 of both
-pins changes by at most -95.7 dBc as a phasor against a window 62 us later, five to
-thirteen coupling time constants. The model and its records are in `doc/model.rst`, the
-crossings (top bench included) in `doc/crossings.rst`, the failures met on the way in
-`doc/design_notes.rst`, and the review findings with their fixes in
-`doc/design_review.rst`.
+The amplifier rows were met at every corner in CI as well; the table's figures for them
+come from `signoff sim` of the same netlists on the same commit. Every point of the plan
+at tt, with THD, HD2, H15, H17, the fundamentals, the I/Q phase, the DC level and power,
+is in `doc/plan.csv` (`make plan`), and the datasheet gives them by point.
 
-The clean-clone `.ci/run` of commit 551c623 (`git clone`, then `bash .ci/run` with an
-empty HOME), on 2026-12-23, exited 0 with SIGNOFF PASS for denharm and for
-summer_array. Every row was met at every corner and seed, and all four planted faults
-were caught. On an otherwise idle machine with 8 cores (AMD EPYC, as `lscpu` names it,
-one thread a core) it took 83.7 core-minutes of CPU (83.2 user, 0.5 sys) and 15.3
-minutes; its 11 top runs took 36.1 minutes (3.2 to 3.4 a run) and its 30 summer seeds
-35.2 (63 to 77 s a seed). The run of commit 19b503f, which changes only documents
-after 551c623, gave the same verdicts and figures in 82.2 core-minutes (81.7 user, 0.5
-sys) and 14.7 minutes. The run of commit a3a9d75 took 86.8 core-minutes (86.3 user,
-0.5 sys) and 15.3 minutes on such a machine, the run of commit 819972e, the same
-benches and figures before the datasheet, 71.9 core-minutes (71.5 user, 0.4 sys) and
-13.2 minutes, and the run of commit 64258fc 94.9 core-minutes (94.3 user, 0.6 sys) and
-17.4 minutes, all with the same verdicts and figures. Earlier commits without the flow
-and the faults took 77.5 and 92.7 core-minutes with the same figures, so the speed of
-these machines varies by up to a third from run to run. The run times of the benches
-of the run of commit a3a9d75, from the times of their run folders (one single-threaded
-process a run):
+Against the tree before the frequency plan, the 1 MHz top figures at tt moved by at most
+-76.5 dBc as a phasor (H2 of Q, which fell from -68.0 to -71.9 dBc), the fundamentals by
+-0.46 and -0.26 mV and the I/Q phase by -0.025 degree (`python3 -m denharm.measure
+compare` of the two tt waveforms). The DC level moved from 0.40 to 0.50 V by design.
 
-| bench | runs | CPU |
-|---|---|---|
-| top | 3 corners and 8 seeds | 38.8 min (3.4 to 3.6 min a run) |
-| summer | 30 seeds | 36.6 min (64 to 85 s a seed) |
-| model | tt | 4.6 min |
-| filter | 3 corners | 1.8 min |
-| counter_flow | once | 0.7 min |
-| amp_loop, amp_dc_state, startup | 3 corners each | 1.1 min |
-| faults (three in denharm, one in summer_array) | each row again at its corners | under 1 min (16 and 4 s of wall time) |
-| counter, counter_reset, summer_array configuration | | about 1 min |
+## CI time
 
-On a machine of the same kind with 8 cores of a 2.0 GHz Intel Xeon (`lscpu`: "Intel(R)
-Xeon(R) Processor", one thread a core), the clean-clone run of commit 551c623 took
-170.5 core-minutes (170.2 user, 0.7 sys) and 32.1 minutes, with the same verdicts and
-figures: a top run took 6.5 to 7 minutes there with eight at once, and 5.2 minutes
-alone. So the 100 core-minutes hold on the EPYC machines and not on that Xeon, which is
-about 1.9 times slower a core. A 2-core machine at half the EPYC's speed would need
-about 72 to 95 minutes (twice the 71.9 to 94.9 core-minutes of the recorded runs,
-shared by 2 cores), and two cores of that Xeon about 70 to 85 minutes, both inside
-CI's 120; two cores at half the Xeon's speed would not (`doc/design_notes.rst`, "CI
-over its CPU budget on a slower machine").
+The clean-clone `.ci/run` of commit aaf454b took 162.4 core-minutes (161.7 user, 0.7 sys)
+and 38.3 minutes on 8 cores of an AMD EPYC (`lscpu`, one thread a core), while the
+`make plan` runs shared the machine. That is over the 100 core-minutes the project
+keeps to, and a 2-core machine at half this speed would need about 160 minutes, beyond
+CI's 120. Most of the rise comes from the ladders' 576 switch and keeper transistors,
+which the summer bench (30 seeds, about 100 s a seed against 59 s before) and every top
+run simulate, and from the two plan ends at tt. The top bench's own solver settings took
+16% off each of its runs (design notes). The overrun stands in `signoff/pending` as
+`ci_cpu`.
 
-Every part of the specification is built, and `signoff/pending` is empty.
-
-## Release check
-
-`signoff run signoff/denharm.toml --release` and `signoff run
-signoff/summer_array.toml --release` were run in the clean clone of commit a3a9d75
-after its `.ci/run`, and again in the clean clone of commit 551c623, the last commit
-with a change outside the documents, after its `.ci/run`, both on 2026-12-23. Each run
-printed SIGNOFF PASS and exited 0, and both listed the same items.
-
-- denharm: lock, spec (26 of 26 items, every binding row at every corner and seed) and
-  faults (3 of 3) passed. logic, liberty, arcs and reference were not applicable,
-  because the IP has no Liberty and its rows judge the benches. rebuilt was not
-  applicable (no committed view is rebuilt) and goals too (no goal has a bound).
-- summer_array: lock, DRC, LVS, extraction, spec (HD3 of the extracted array, 2 of 2)
-  and faults (1 of 1) passed. lef, rebuilt and goals were not applicable.
-
-No row was listed as unmet, and `signoff/pending` is empty.
+No release check (`signoff run --release`) was run on this tree, since the pending list
+is not empty.
 
 ## Planted faults
 
 Each fault is a patch under `tests/faults/` that signoff applies to a copy of the
 project. Its first lines say that it is a deliberate test bug. The clean-clone run of
-CI caught all four.
+CI on commit aaf454b caught all four (the faults of `signoff/denharm.toml` 3 of 3). The
+figures in the last column come from the amplifier's own checks of its patches, not
+from that run.
 
 | fault | configuration | caught by |
 |---|---|---|
 | the port texts of the tap_q2 and tap_q3 buses exchanged in the layout | `signoff/summer_array.toml` | LVS |
-| the amplifier's Miller capacitor at three times its size (2.4 pF), which moves the loop gain that the model reads | `signoff/denharm.toml` | amp_loop_gain: 2.7, 2.1 and 3.7 at tt, ss_cold and ff_hot, against at least 4 |
-| the gates of the amplifier's input pair exchanged, so the feedback turns positive | `signoff/denharm.toml` | amp_one_dc_state: 1041 to 1285 mV against at most 5 mV |
+| the amplifier's Miller capacitor at three times its size (1.2 pF), which moves the loop gain that the model reads | `signoff/denharm.toml` | amp_loop_gain: 2.0 to 3.5 over the corners, against at least 4 |
+| the gates of the amplifier's base input pair exchanged, so the feedback turns positive at bias code 0 | `signoff/denharm.toml` | amp_one_dc_state: the output latches at a rail, against at most 5 mV |
 | one term of stage 0's majority vote dropped in the counter | `signoff/denharm.toml` | counter_bench: 17 failed checks |
 
 ## Tools
@@ -191,8 +141,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 ## Use
 
 ```
-make typ     # THD, amplitude and I/Q phase of both pins at tt
-make test    # unit tests, counter benches, signoff run, and the pending list
+make typ          # THD, amplitude and I/Q phase of both pins at tt, 1 MHz
+make typ BAND=9   # the same at another point of the plan (here 10 MHz)
+make test         # unit tests, counter benches, signoff run, and the pending list
 ```
 
 `make corners` repeats `make typ` at tt, ss_cold and ff_hot, `make mc SEED=7` runs the
@@ -203,6 +154,7 @@ Every target that simulates the array draws it first and fails when signoff fail
 
 | target | what it does |
 |---|---|
+| `make plan` | the top bench at every point and at tt, ss_cold and ff_hot (30 runs, outside CI), recorded with its misses in `doc/plan.csv` by `scripts/plan_records.py` |
 | `make summer-netlist` | writes `netlist/summer_array.sp` from the weight table |
 | `make gds` | draws `build/gds/summer_array.gds` |
 | `make layout` | draws the array and runs its DRC and LVS through signoff |
@@ -214,17 +166,21 @@ Every target that simulates the array draws it first and fails when signoff fail
 | `make model-sweep` | the model over every trim code at the three corners, written to `doc/model_sweep.csv` |
 | `make model-mc SEED=7` | 1000 fixed-seed mismatch samples of the model, written to `doc/model_mc.csv` |
 | `make flow` | the counter through the stock OpenROAD flow, routed and timed at the slow and fast corners |
-| `make noise` | output noise of both pins by `.noise` on the schematic blocks, taps held in one state, at tt, ss_cold and ff_hot, and the check that the kit's resistors make noise (outside CI, under a minute) |
+| `make noise` | output noise of both pins at point BAND (default 1 MHz) by `.noise` on the schematic blocks, taps held in one state, at tt, ss_cold and ff_hot, and the check that the kit's resistors make noise (outside CI) |
 | `make plots` | the top bench at tt and the amplifier loops at tt, ss_cold and ff_hot, then the plots in `doc/plots/` drawn by `scripts/datasheet_plots.py` |
 
 `make flow` runs `scripts/logic_flow.sh`, which is also the `counter_flow` bench. It
-takes `rtl/johnson_counter.sv` through OpenROAD-flow-scripts (`$FLOW_HOME`) on
-sg13g2_stdcell with a 62.5 ns clock, using the configuration and SDC in `flow/`, and
-writes everything under `build/flow/`. The routed block is then timed in OpenSTA with
-RCX parasitics and the SDC's 5% derates, once with the slow Liberty (1.08 V, 125 C)
-and once with the fast one (1.32 V, -40 C). The script prints the detailed router's
-violation count and the worst setup and hold slack at each corner, where recovery and
-removal on the reset count as setup and hold. `signoff sim signoff/denharm.toml
-counter_flow --corner tt` of 2026-12-23 gave 0 violations, 28.49 and 0.30 ns at slow
-and 30.09 and 0.12 ns at fast. The script took 49 s of CPU (35.2 user, 13.6 sys) from
-a clean `build/flow` on an 8-core AMD EPYC machine shared with other jobs.
+takes `rtl/band_decoder.sv` and `rtl/johnson_counter.sv` through OpenROAD-flow-scripts
+(`$FLOW_HOME`) on sg13g2_stdcell with a 6.25 ns clock (160 MHz, the 10 MHz point),
+using the configuration and SDC in `flow/`, and writes everything under `build/flow/`.
+The phases and the decoded controls get half a period to the retiming flops, and band
+is a static input. The routed block is then timed in OpenSTA with RCX parasitics and the
+SDC's 5% derates, once with the slow Liberty (1.08 V, 125 C) and once with the fast one
+(1.32 V, -40 C). The script prints the detailed router's violation count and the worst
+setup and hold slack at each corner, where recovery and removal on the reset count as
+setup and hold. `signoff sim signoff/denharm.toml counter_flow --corner tt` on the logic
+of this change gave 0 violations, 0.346 and 0.319 ns at slow and 1.948 and 0.088 ns at
+fast, in 57 s of CPU (43.4 user, 13.5 sys).
+
+`scripts/pin_network.py` gives the pin network's gain and phase at every point and how
+far a board capacitance mismatch between the two pins moves the I/Q phase (datasheet).

@@ -48,8 +48,8 @@ The benches run three corners:
 | corner | MOS | vdd | temperature | resistors and capacitors | trim code |
 |---|---|---|---|---|---|
 | tt | typical | 1.2 V | 27 C | typical | 7 |
-| ss_cold | slow | 1.08 V | 0 C | worst case | 1 |
-| ff_hot | fast | 1.32 V | 85 C | best case | 14 |
+| ss_cold | slow | 1.08 V | 0 C | worst case | 2 |
+| ff_hot | fast | 1.32 V | 85 C | best case | 13 |
 
 ## Views and runs
 
@@ -64,96 +64,140 @@ Every figure below names its view and its run.
 - **RTL** and **routed**: the counter's RTL in Icarus, and the counter routed by the
   stock OpenROAD flow.
 
-"CI" is the clean-clone `.ci/run` of 2026-12-23 on commit a3a9d75, which runs
-`signoff run signoff/denharm.toml` and `signoff run signoff/summer_array.toml`; the same
-run of commit 551c623 gave the same figures. Figures are after trim.
+"CI" is the clean-clone `.ci/run` of 2026-12-24 on commit aaf454b, which runs
+`signoff run signoff/denharm.toml` and `signoff run signoff/summer_array.toml`. Figures
+are after trim. The amplifier figures come from `signoff sim` of the same netlists.
 
-## Electrical characteristics
+## Electrical characteristics at 1 MHz
 
 | figure | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
-| fundamental at out_i, peak | 180 to 220 mV | 203.5 mV | 201.9 mV | 205.3 mV | extracted, CI |
-| fundamental at out_q, peak | 180 to 220 mV | 203.7 mV | 202.3 mV | 205.5 mV | extracted, CI |
-| THD H2 to H13, out_i | at most -50 dBc | -67.4 dBc | -66.4 dBc | -66.6 dBc | extracted, CI |
-| THD H2 to H13, out_q | at most -50 dBc | -67.3 dBc | -66.0 dBc | -66.9 dBc | extracted, CI |
-| HD2, out_i and out_q | at most -65 dBc at tt (stretch) | -68.6, -68.0 dBc | -67.1, -66.5 dBc | -68.0, -67.7 dBc | extracted, CI |
-| HD3, out_i and out_q | none | -75.6, -78.8 dBc | -77.6, -77.5 dBc | -73.9, -77.2 dBc | extracted, CI |
-| H15, out_i and out_q | reported | -61.7, -61.8 dBc | -64.0, -64.0 dBc | -59.0, -59.1 dBc | extracted, CI |
-| H17, out_i and out_q | reported | -67.3, -67.4 dBc | -69.7, -69.8 dBc | -64.5, -64.4 dBc | extracted, CI |
-| I/Q phase error | within 1 degree | -0.08 degree | -0.09 degree | -0.06 degree | extracted, CI |
-| DC level at out_i and out_q | none | 399.8, 399.8 mV | 399.6, 399.7 mV | 400.5, 400.6 mV | extracted, CI |
-| ladder -3 dB corner, trimmed, I and Q | 2.3 to 2.7 MHz | 2.479, 2.477 MHz | 2.546, 2.545 MHz | 2.471, 2.470 MHz | extracted, CI |
-| ladder -3 dB corner at code 7 (untrimmed) | reported | 2.478 MHz | 2.074 MHz | 2.992 MHz | extracted, CI |
-| amplifier phase margin into the load | at least 60 degrees | 106.4 degrees | 103.5 degrees | 111.2 degrees | extracted, CI |
-| amplifier loop gain at 2 MHz | at least 4 | 7.48 | 5.72 | 10.30 | extracted, CI |
-| amplifier rail starts, spread of DC end points | at most 5 mV | 0.0003 mV | 0.0005 mV | 0.0002 mV | extracted, CI |
-| power from vdd and vref | at most 0.72 mW at tt | 0.380 mW | 0.262 mW | 0.644 mW | extracted, CI |
-| vdd current | none | 274 uA | 199 uA | 446 uA | extracted, CI |
-| vref current | none | 63 uA | 58 uA | 69 uA | extracted, CI |
-| beta-multiplier current after a supply ramp | at least 1 uA | 5.04 uA | 3.89 uA | 7.86 uA | schematic, CI |
-| quiescent current of one amplifier | none | 125 uA | 89 uA | 207 uA | schematic, CI |
+| fundamental at out_i, out_q, peak | 180 to 220 mV | 203.0, 203.5 mV | 201.1, 201.8 mV | 205.5, 205.7 mV | extracted, CI |
+| THD H2 to H13, worse pin | at most -50 dBc | -69.3 dBc | -68.4 dBc | -67.7 dBc | extracted, CI |
+| HD2, out_i and out_q | at most -65 dBc at tt (stretch) | -71.7, -71.9 dBc | | | extracted, CI |
+| H15, out_i | reported | -63.1 dBc | | | extracted, CI |
+| H17, out_i | reported | -69.6 dBc | | | extracted, CI |
+| I/Q phase error | within 1 degree | -0.10 degree | -0.13 degree | -0.05 degree | extracted, CI |
+| DC level at out_i | none | 499.8 mV | | | extracted, CI |
+| ladder -3 dB corner, trimmed, I | 2.3 to 2.7 MHz | 2.642 MHz | not measured | 2.615 MHz | extracted, CI |
+| amplifier phase margin into the load | at least 60 degrees | 84.5 degrees | 82.3 degrees | 87.8 degrees | extracted, `signoff sim` |
+| amplifier loop gain at 2 MHz | at least 4 | 7.00 | 5.42 | 9.25 | extracted, `signoff sim` |
+| amplifier rail starts, spread of DC end points | at most 5 mV | 0.0009 mV | 0.0011 mV | 0.0007 mV | extracted, `signoff sim` |
+| power from vdd and vref | at most 0.72 mW at tt | 0.436 mW | 0.303 mW | 0.723 mW | extracted, CI |
+| beta-multiplier current after a supply ramp | at least 1 uA | 5.04 uA | | | schematic, `signoff sim` |
 
 The top bench analyses one period, 1.575 to 2.575 us, 0.55 us after the settle window
-closes. Over that period the NMOS output gates drift by 0.077, 0.060 and 0.130 mV and
-the pins by 12.1, 21.1 and 8.9 uV at tt, ss_cold and ff_hot (CI). A second window 62 us
-later changes no harmonic H2 to H13 of either pin by more than -100.9, -95.7 and
--104.5 dBc as a phasor (`make -j3 long-run` of 2026-12-23, extracted), so the figures
-are those of the running state.
+closes. Over that period the pins drift by 72.6, 60.5 and 58.5 uV at tt, ss_cold and
+ff_hot (CI). The long runs that showed this window settled were made on the design
+before the frequency plan and have not been repeated for the new ladders and amplifier.
+The filter bench's operating point at ss_cold needs ngspice's transient fallback with
+this amplifier, so no ladder corner is given there (`signoff/pending`).
 
-The four crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V,
-and the passives against the transistors both ways) meet every binding row, and the
-loop gain at 2 MHz is 6.1 to 9.9 there. THD is -64.3 dBc at worst (Q pin, slow,
-cold and 1.32 V), where HD2 is -65.0 and -64.6 dBc, beyond the stretch limit, which
-binds at tt only (`doc/crossings.rst`, `make -j3 crossings` of 2026-12-23).
+## Frequency plan
+
+The host selects a point with band0 to band3 while rst_n is low and supplies the clock
+at 16 f0. Codes 10 to 15 run as the 1 MHz point.
+
+| band | f0 | clk | ladder and banks | feedback gain against 1 MHz | bias code | settle window |
+|---|---|---|---|---|---|---|
+| 0 | 10 kHz | 160 kHz | scaled, every bank | scaled pair | 0 | 16 clocks |
+| 1 | 20 kHz | 320 kHz | scaled | scaled pair | 0 | 16 clocks |
+| 2 | 50 kHz | 800 kHz | scaled | scaled pair | 0 | 16 clocks |
+| 3 | 100 kHz | 1.6 MHz | scaled | scaled pair | 0 | 16 clocks |
+| 4 | 200 kHz | 3.2 MHz | scaled | scaled pair | 0 | 16 clocks |
+| 5 | 500 kHz | 8 MHz | scaled, base bank | scaled pair | 0 | 16 clocks |
+| 6 | 1 MHz | 16 MHz | 1 MHz, every bank | x1 | 0 | 16 clocks |
+| 7 | 2 MHz | 32 MHz | 1 MHz | x1.02 | 1 | 32 clocks |
+| 8 | 5 MHz | 80 MHz | 1 MHz | x1.15 | 2 | 48 clocks |
+| 9 | 10 MHz | 160 MHz | 1 MHz, base bank | x1.52 | 3 | 48 clocks |
+
+The output DC level is 1.25 vcm (0.5 V) at every point, held by the mute through the
+settle window, so a band change never steps the off-chip 100 nF. The top bench at every
+point at tt (extracted summer, schematic blocks, `make plan` of 2026-12-24 on commit
+aaf454b, `doc/plan.csv`):
+
+| f0 | THD, I and Q | HD2, I and Q | H15, I | fundamental, I and Q | I/Q error | power |
+|---|---|---|---|---|---|---|
+| 10 kHz | -73.1, -73.1 dBc | -77.2, -77.2 dBc | -45.1 dBc | 219.5, 219.5 mV | -0.001 degree | 0.410 mW |
+| 20 kHz | -73.0, -73.3 dBc | -77.5, -78.0 dBc | -45.0 dBc | 218.6, 218.6 mV | -0.001 degree | 0.410 mW |
+| 50 kHz | -72.3, -70.4 dBc | -76.8, -74.0 dBc | -45.0 dBc | 217.5, 217.5 mV | -0.010 degree | 0.411 mW |
+| 100 kHz | -73.9, -70.8 dBc | -80.5, -75.0 dBc | -45.5 dBc | 217.2, 217.1 mV | -0.010 degree | 0.413 mW |
+| 200 kHz | -74.8, -73.6 dBc | -86.3, -82.0 dBc | -48.5 dBc | 217.0, 217.0 mV | -0.010 degree | 0.415 mW |
+| 500 kHz | -75.1, -71.2 dBc | -82.7, -72.9 dBc | -64.1 dBc | 216.4, 216.5 mV | -0.061 degree | 0.421 mW |
+| 1 MHz | -69.3, -70.3 dBc | -71.7, -71.9 dBc | -63.1 dBc | 203.0, 203.5 mV | -0.102 degree | 0.436 mW |
+| 2 MHz | -69.9, -72.0 dBc | -74.3, -75.2 dBc | -71.9 dBc | 200.4, 200.9 mV | -0.047 degree | 0.527 mW |
+| 5 MHz | -67.2, -70.4 dBc | -72.0, -72.4 dBc | -85.2 dBc | 194.2, 194.9 mV | 0.024 degree | 0.769 mW |
+| 10 MHz | -64.4, -67.5 dBc | -69.5, -72.1 dBc | -93.4 dBc | 194.2, 195.1 mV | 0.105 degree | 1.429 mW |
+
+Every point meets THD, the fundamental, the I/Q phase and its power limit (0.72 mW up
+to 1 MHz, 1.44 mW at 2 to 10 MHz) at tt. The fundamental at 10 kHz lies 0.5 mV inside
+its 220 mV limit. H15 at 10 to 200 kHz is near -45 dBc, because the scaled ladder runs
+at trim code 7, searched against the first-cut amplifier, which puts those points off
+their corner (Trim). Power includes the logic at its own clock. `doc/plan.csv` also
+holds the DC level of each point (499.6 to 499.8 mV) and the drift of the pins over the
+analysed period, which is 166 uV at 10 MHz against the 125 uV of its row. The plan's
+runs at ss_cold and ff_hot are listed in `doc/plan.csv` as far as they ran.
+
+A mismatch of the two pins' board capacitance moves the I/Q phase through the 1 kOhm
+and 20 pF pin network, whose corner is at 8 MHz (`python3 scripts/pin_network.py`):
+
+| f0 | gain of the pin network | its phase | I/Q shift per pF of mismatch |
+|---|---|---|---|
+| 10 kHz | 0.926 | -0.42 degree | 0.003 degree |
+| 100 kHz | 0.917 | -0.81 degree | 0.033 degree |
+| 500 kHz | 0.915 | -3.33 degree | 0.16 degree |
+| 1 MHz | 0.911 | -6.59 degree | 0.33 degree |
+| 2 MHz | 0.893 | -13.0 degree | 0.63 degree |
+| 5 MHz | 0.794 | -29.9 degree | 1.22 degree |
+| 10 MHz | 0.601 | -49.0 degree | 1.38 degree |
+
+At 5 and 10 MHz a mismatch of 0.7 pF alone uses the whole 1 degree, so the two pins'
+board wiring must be matched there.
+
+The noise estimate at 10 kHz has not been made. Its `.noise` operating point at ss_cold
+ran for 12 minutes without an answer and was stopped (`signoff/pending`).
 
 ## Mismatch
 
 | figure | limit | result | view, run |
 |---|---|---|---|
-| I/Q phase error, 8 fixed seeds at tt | within 1 degree | -0.41 degree worst (seed 5), -0.41 to 0.08 degree | extracted, CI |
-| HD3 at sum_i, 30 fixed seeds at tt | at most -50 dBc | -71.2 dBc worst (seed 22) | extracted, CI |
-| HD3 at sum_q, 30 fixed seeds at tt | at most -50 dBc | -73.0 dBc worst (seed 8) | extracted, CI |
-| I/Q phase error, 1000 samples at tt | none | 0.29 degree sigma, 0.98 degree worst | model, `make model-mc SEED=7` of 2026-12-23 |
-| THD H2 to H13, 1000 samples at tt | none | -65.9 dBc worst | model, `make model-mc SEED=7` of 2026-12-23 |
-| HD3 at the pins, 1000 samples at tt | none | -70.7 dBc worst | model, `make model-mc SEED=7` of 2026-12-23 |
+| I/Q phase error at 1 MHz, 8 fixed seeds at tt | within 1 degree | -0.60 degree worst (seed 1), -0.60 to 0.12 degree | extracted, CI |
+| HD3 at sum_i and sum_q, 30 fixed seeds at tt | at most -50 dBc | @SUMMER@ | extracted, CI |
 
-The model draws the weights, tap delays, the ladders' R and C and the amplifiers'
-gain, phase and HD2. Its median worst of 8 samples is 0.53 degree, against 0.41 degree
-from the 8 transistor seeds.
+The model's mismatch records (`doc/model.rst`, `make model-mc`) were made before the
+frequency plan and have not been made again, and its run at 10 MHz is not built.
 
 ## Model
 
 | figure | limit | result | view, run |
 |---|---|---|---|
-| THD of the model against the transistors, worse pin | at most 3 dB at tt | 0.43 dB | model and extracted, CI |
-| model THD, out_i and out_q | none | -67.4, -67.8 dBc at tt | model, CI |
-| model THD over every trim code | none | -66.7 to -68.0 dBc (tt), -66.3 to -67.3 dBc (ss_cold), -65.9 to -67.0 dBc (ff_hot) | model, `make model-sweep` of 2026-12-23 |
+| THD of the model against the transistors at 1 MHz, worse pin | at most 3 dB at tt | @MODEL@ | model and extracted, CI |
 
-The sweep took the amplifier's HD2 at ss_cold at code 2, before the trim search moved
-that corner to code 1 (`doc/model.rst`).
+The model runs the 1 MHz point. Its sweep over every trim code and its mismatch
+histograms (`doc/model.rst`, the plots) are records of the design before the frequency
+plan.
 
 ## Trim
 
-One code serves both ladders. Each ladder capacitor is 0.80 of its nominal value plus
-0.031 per code step, so code 0 gives the highest corner and code 15 the lowest. The
-code is chosen for the die's process corner at 27 C and 1.2 V and then held over
-supply and temperature. `make trim` runs the filter bench at tt, ss_cold and ff_hot,
-searches every code for the -3 dB corner nearest 2.5 MHz at 27 C and 1.2 V, and
-writes the codes to `trim/codes.sp`:
-
-| process | code | trimmed corner (CI, at the corner's own supply and temperature) |
-|---|---|---|
-| typical | 7 | 2.479 MHz |
-| slow | 1 | 2.546 MHz |
-| fast | 14 | 2.471 MHz |
-
-At code 7 the corner spreads from 2.074 to 2.992 MHz over the three corners. The IP
-has no means of measuring its own ladder corner, so the code must come from the die's
-process corner as measured at test. THD moves by at most 1.3 dB over the whole code
-range at any corner (model, `doc/plots/thd_vs_trim.png`), so the code mainly sets the
-corner, and with it H15 and H17.
+One code serves both ladders and every point. Every bank of both ladders is a fixed part
+plus trim units of 1, 2, 4 and 8 steps, one step being 0.031 of what the bank adds to
+its node, so one code scales every point alike. The code is chosen for the die's
+process corner at 27 C and 1.2 V and then held over supply and temperature.
+`trim/codes.sp` holds 7, 2 and 13 for the typical, slow and fast corners, which the
+filter bench picked against the first-cut amplifier, where the worst corner error over
+every point was 1.7, 3.5 and 2.7% at tt, ss_cold and ff_hot. With the amplifier of this
+release the same ladders spread further, and the filter bench picks code 5 at tt (worst
+13.5%, 1 MHz at 2.642 MHz) and 12 at ff_hot (worst 16.8%, 1 MHz at 2.615 MHz), and none
+at ss_cold, where its operating point needs ngspice's fallback (CI). The banks must be
+sized again against this amplifier, and `signoff/pending` lists the filter rows until
+then. The IP has no means of measuring its own ladder corner, so the code must come from
+the die's process corner as measured at test.
 
 ## Output noise
+
+The figures of this section are for the 1 MHz point and were made before the frequency
+plan (`make noise` of 2026-12-23). They have not been made again on the new ladders and
+amplifier.
 
 ngspice has no periodic noise analysis, and its devices are silent in transient. The
 figures below are therefore an estimate from `.noise` about one state of the cycle,
@@ -180,35 +224,31 @@ divider.
 
 ## Start-up and settling
 
-The counter's `settle` output is high while `rst_n` is low and for 16 clocks after
-its release. While it is high the amplifiers are muted at vcm and their class-AB
-coupling capacitors are charged quickly. The table gives the time from the end of the
-supply ramp until the amplifier's quiescent current stays within 10% of its final
-value.
-
-| case | tt | ss_cold | ff_hot | view, run |
-|---|---|---|---|---|
-| 1 us ramp, rst_n held 1.5 us after vdd reaches 1.08 V | 0.83 us | 1.63 us | 0.41 us | schematic, CI |
-| 1 us ramp, rst_n released at the end of the ramp | 1.00 us | 10.4 us | 0.41 us | schematic, CI |
-| 1 ms ramp, either case | settled within the ramp | settled within the ramp | settled within the ramp | schematic, CI |
-
-With the reset rule kept, the pins carry their sines 1 us after the release, and the
-top bench's figures hold from 0.55 us after that. At ss and 0 C the bias needs about
-2.3 us after a fast ramp, which a reset released at the ramp's end does not wait for.
+The counter's `settle` output is high while `rst_n` is low and for the settle window
+after its release (16 clocks up to 1 MHz, 32 at 2 MHz, 48 at 5 and 10 MHz). While it is
+high the amplifiers are muted at their DC level and their class-AB coupling capacitors
+are charged quickly. The startup bench (1 MHz point, schematic, `signoff sim startup` at
+tt on commit aaf454b) gives the time from the end of a 1 us supply ramp until the
+amplifier's quiescent current stays within 10% of its final value: 1.16 us with rst_n
+held 1.5 us after vdd reaches 1.08 V, and 5.46 us with rst_n released at the end of the
+ramp. Hold the reset as the integration notes say. After a 1 ms ramp the current has
+settled within the ramp.
 
 ## Logic
 
 | figure | limit | result | view, run |
 |---|---|---|---|
-| counter bench, failed checks (every legal shift, all 256 start states, settle window) | 0 | 0, worst join 7 clocks | RTL, CI |
-| reset test, outputs unknown after reset | 0 | 0 | RTL, CI |
-| router violations | 0 | 0 | routed, CI |
-| setup and hold slack, slow Liberty (1.08 V, 125 C), 5% derate | at least 0 ns | 28.49 ns, 0.30 ns | routed, CI |
-| setup and hold slack, fast Liberty (1.32 V, -40 C), 5% derate | at least 0 ns | 30.09 ns, 0.12 ns | routed, CI |
+| counter bench, failed checks (every legal shift, all 256 start states, the decoder at all 16 band codes, every window) | 0 | 0, worst join 7 clocks | RTL, CI |
+| reset test, outputs unknown after reset, six band codes | 0 | 0 | RTL, CI |
+| router violations at 160 MHz | 0 | 0 | routed, `signoff sim counter_flow` |
+| setup and hold slack, slow Liberty (1.08 V, 125 C), 5% derate | at least 0 ns | 0.346 ns, 0.319 ns | routed, `signoff sim counter_flow` |
+| setup and hold slack, fast Liberty (1.32 V, -40 C), 5% derate | at least 0 ns | 1.948 ns, 0.088 ns | routed, `signoff sim counter_flow` |
 
-The flow (`make flow`, `flow/`) assumes that rst_n comes from a synchroniser on clk
-and that each phase output reaches its retiming flop within half a period. The counter
-takes 1170 um² of cells once hold buffers are in.
+The flow (`make flow`, `flow/`) clocks the logic at 160 MHz, the 10 MHz point. It assumes
+that rst_n comes from a synchroniser on clk and that each phase and decoded output
+reaches its retiming flop or switch within half a period. band is a static input. The
+flow adds hold delay cells to the outputs, which the SPICE netlist from Yosys does not
+carry, so in the transistor benches the phases switch about 0.3 ns after the edge.
 
 ## Integration notes
 
@@ -231,13 +271,14 @@ takes 1170 um² of cells once hold buffers are in.
   capacitor. The amplifier is stable into the specified load at every corner. The
   pins' DC level is 1.25 vcm (0.5 V) at every point, and the off-chip capacitor should be charged to it
   before the measurement, since it charges through 13 kOhm (1.3 ms).
-- **Supply.** vdd draws 274 uA at tt and 446 uA at ff_hot. The benches drive it
-  through 0.5 Ohm.
+- **Supply.** vdd draws 322 uA at tt and 1 MHz, and 1.12 mA at 10 MHz (top bench, CI). The
+  benches drive it through 0.5 Ohm.
 
 ## Plots
 
 Drawn by `scripts/datasheet_plots.py` (`make plots`) from the runs named in each
-caption, except the layout, drawn by `make picture`.
+caption, except the layout, drawn by `make picture`. The four curves are of the 1 MHz
+design before the frequency plan and have not been drawn again.
 
 ![Spectrum of both pins at tt](plots/spectrum_tt.png)
 
