@@ -74,6 +74,7 @@ pending list and ended in SIGNOFF FAIL on exactly the four rows now listed in
 | fundamental at 1 MHz, I and Q pins | 180 to 220 mV | 203.0, 203.5 mV | 201.1, 201.8 mV | 205.5, 205.7 mV | extracted summer, CI |
 | I/Q phase error at 1 MHz | within 1 degree | -0.10 degree | -0.13 degree | -0.05 degree | extracted summer, CI |
 | I/Q phase error, 8 seeds at tt | within 1 degree | -0.60 degree worst (seed 1) | | | extracted summer, CI |
+| HD3 at the sums, 30 seeds at tt | at most -50 dBc | -71.9 dBc worst (I, seed 22) | | | extracted, CI of commit b658740 |
 | HD2 at the pins (stretch at tt) | at most -65 dBc | -71.7, -71.9 dBc | | | extracted summer, CI |
 | power from vdd and vref at 1 MHz | at most 0.72 mW at tt | 0.436 mW | 0.303 mW | 0.723 mW | extracted summer, CI |
 | drift of a pin over the analysed period at 1 MHz | none | 72.6 uV | 60.5 uV | 58.5 uV | extracted summer, CI |

@@ -135,8 +135,10 @@ its 220 mV limit. H15 at 10 to 200 kHz is near -45 dBc, because the scaled ladde
 at trim code 7, searched against the first-cut amplifier, which puts those points off
 their corner (Trim). Power includes the logic at its own clock. `doc/plan.csv` also
 holds the DC level of each point (499.6 to 499.8 mV) and the drift of the pins over the
-analysed period, which is 166 uV at 10 MHz against the 125 uV of its row. The plan's
-runs at ss_cold and ff_hot are listed in `doc/plan.csv` as far as they ran.
+analysed period, which is 166 uV at 10 MHz against the 125 uV of its row. At ss_cold
+the points from 10 kHz to 1 MHz ran and met every target (THD -62.4 dBc at worst,
+fundamentals 201.1 to 217.6 mV, I/Q within 0.14 degree). The plan was stopped before
+its ss_cold runs at 2 to 10 MHz and every ff_hot run, which are open (`signoff/pending`).
 
 A mismatch of the two pins' board capacitance moves the I/Q phase through the 1 kOhm
 and 20 pF pin network, whose corner is at 8 MHz (`python3 scripts/pin_network.py`):
@@ -162,7 +164,7 @@ ran for 12 minutes without an answer and was stopped (`signoff/pending`).
 | figure | limit | result | view, run |
 |---|---|---|---|
 | I/Q phase error at 1 MHz, 8 fixed seeds at tt | within 1 degree | -0.60 degree worst (seed 1), -0.60 to 0.12 degree | extracted, CI |
-| HD3 at sum_i and sum_q, 30 fixed seeds at tt | at most -50 dBc | @SUMMER@ | extracted, CI |
+| HD3 at sum_i and sum_q, 30 fixed seeds at tt | at most -50 dBc | -71.9 dBc worst at sum_i (seed 22), -71.9 dBc at sum_q (seed 8) | extracted, CI of commit b658740 |
 
 The model's mismatch records (`doc/model.rst`, `make model-mc`) were made before the
 frequency plan and have not been made again, and its run at 10 MHz is not built.
