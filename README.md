@@ -87,6 +87,7 @@ pending list and ended in SIGNOFF FAIL on exactly the four rows now listed in
 | 10 MHz at tt: THD, fundamentals, I/Q, power | -50 dBc, 180 to 220 mV, 1 degree, 1.44 mW | -64.4 dBc, 194.2, 195.1 mV, 0.10 degree, 1.429 mW | | | extracted summer, CI |
 | pin drift over the period at 10 kHz and 10 MHz | at most 125 uV | 49.5 uV, 165.6 uV (missed) | | | extracted summer, CI |
 | beta-multiplier current after a ramp | at least 1 uA | 5.04 uA | | | schematic, CI |
+| model THD against the transistors at 1 MHz, worse pin | at most 3 dB at tt | 0.75 dB | | | model and extracted summer, CI of commit b658740 |
 
 The amplifier rows were met at every corner in CI as well; the table's figures for them
 come from `signoff sim` of the same netlists on the same commit. Every point of the plan

@@ -173,7 +173,7 @@ frequency plan and have not been made again, and its run at 10 MHz is not built.
 
 | figure | limit | result | view, run |
 |---|---|---|---|
-| THD of the model against the transistors at 1 MHz, worse pin | at most 3 dB at tt | @MODEL@ | model and extracted, CI |
+| THD of the model against the transistors at 1 MHz, worse pin | at most 3 dB at tt | 0.75 dB (model -69.9 and -71.1 dBc) | model and extracted, CI of commit b658740 |
 
 The model runs the 1 MHz point. Its sweep over every trim code and its mismatch
 histograms (`doc/model.rst`, the plots) are records of the design before the frequency
