@@ -2,6 +2,7 @@ summer array HD3: tap square waves through driver resistance into the array and 
 
 .include $ROOT/trim/codes.sp
 .include $ROOT/netlist/rc_ladder.sp
+.include $ROOT/netlist/rc_ladder_scaled.sp
 
 * Each driver's on-resistance is 0.5 kOhm for every eight-unit string it drives, so every
 * tap loses the same fraction of its weight. A seven-unit string counts as 8/7 of one.
@@ -59,8 +60,13 @@ vtrim0 trim0 0 {vdd*trim_bit0}
 vtrim1 trim1 0 {vdd*trim_bit1}
 vtrim2 trim2 0 {vdd*trim_bit2}
 vtrim3 trim3 0 {vdd*trim_bit3}
-xladder_i sum_i filtered_i trim0 trim1 trim2 trim3 vss rc_ladder
-xladder_q sum_q filtered_q trim0 trim1 trim2 trim3 vss rc_ladder
+* Both ladders of each sum at the 1 MHz point: every bank of the 1 MHz ladder on and
+* every bank of the scaled ladder off.
+vpoint point_high 0 {vdd}
+xladder_i sum_i filtered_i trim0 trim1 trim2 trim3 point_high point_high point_high vss rc_ladder
+xladder_q sum_q filtered_q trim0 trim1 trim2 trim3 point_high point_high point_high vss rc_ladder
+xscaled_i sum_i scaled_i trim0 trim1 trim2 trim3 vss vss vss vss vss vss vss rc_ladder_scaled
+xscaled_q sum_q scaled_q trim0 trim1 trim2 trim3 vss vss vss vss vss vss vss rc_ladder_scaled
 xinput_i filtered_i virtual_ground vss rppd w=0.5u l=98.2u  $ the amplifier's 50k input resistor
 xinput_q filtered_q virtual_ground vss rppd w=0.5u l=98.2u
 vvirtual virtual_ground 0 0.4
