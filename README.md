@@ -66,7 +66,13 @@ fault). Every bench that holds the array simulates the extracted one, and every 
 block is schematic. "CI" below is the clean-clone `.ci/run` of commit aaf454b on
 2026-12-24 (`signoff run` of both configurations, empty HOME). It ran with an empty
 pending list and ended in SIGNOFF FAIL on exactly the four rows now listed in
-`signoff/pending`, so with that list the verdict is SIGNOFF OPEN, not SIGNOFF PASS.
+`signoff/pending`. The clean-clone run of commit b658740, with that list, gave SIGNOFF
+OPEN for denharm (not SIGNOFF PASS) in 176.8 core-minutes (176.1 user, 0.7 sys) and
+41.9 minutes, and SIGNOFF FAIL for summer_array, whose HD3 bench still instanced the
+ladder at its old ports, so .ci/run exited 2. The bench was mended in the next commit
+(HD3 -75.6 and -77.9 dBc at tt, `signoff sim`), and `signoff run
+signoff/summer_array.toml` on it gave SIGNOFF PASS, but no clean-clone `.ci/run` was run
+after that mend.
 
 | figure | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
