@@ -6,7 +6,7 @@ The architecture was reviewed before design work, by hand calculation (findings 
 clean-clone ``signoff run`` and one longer top run (findings 11 to 15), then after the
 summer array was drawn, from a clean-clone ``.ci/run`` and its run folders (findings
 16 to 20), once more on the plan for the model, the flow and the faults (findings
-21 to 25), and on the frequency plan from 10 kHz to 10 MHz (findings 26 to 32). The
+21 to 25), and on the frequency plan from 10 kHz to 10 MHz (findings 26 to 33). The
 table keeps
 each finding with its failing case, its severity, the fix, and the bench that now
 covers it. Figures of findings 1 to 10 are schematic figures of the first circuit at
@@ -301,3 +301,9 @@ findings 11 to 25 name their own run.
        lower-resistance settle path at 5 and 10 MHz, so the 10 MHz run ends 109 clocks in
      - top at 10 MHz (settle_pin_drift_uv, tt, CI, row at most 125 uV); the CPU record
      - the 10 MHz run ends 109.2 clocks in and took about 10 core-minutes; its pins drift 166 uV over the period against the row's 125 uV, listed in ``signoff/pending``
+   * - 33
+     - At ff_hot the 10 kHz point fails: THD above -50 dBc, both fundamentals above 220 mV
+     - serious
+     - not fixed; listed in ``signoff/pending``
+     - ``make plan`` at ff_hot (outside CI)
+     - -73.1 dBc, 219.5 mV (``make plan``, tt)

@@ -137,8 +137,9 @@ their corner (Trim). Power includes the logic at its own clock. `doc/plan.csv` a
 holds the DC level of each point (499.6 to 499.8 mV) and the drift of the pins over the
 analysed period, which is 166 uV at 10 MHz against the 125 uV of its row. At ss_cold
 the points from 10 kHz to 1 MHz ran and met every target (THD -62.4 dBc at worst,
-fundamentals 201.1 to 217.6 mV, I/Q within 0.14 degree). The plan was stopped before
-its ss_cold runs at 2 to 10 MHz and every ff_hot run, which are open (`signoff/pending`).
+fundamentals 201.1 to 217.6 mV, I/Q within 0.14 degree). At ff_hot the 10 kHz point
+fails, with THD above -50 dBc and both fundamentals above 220 mV. The ss_cold runs at 2
+to 10 MHz and the other ff_hot runs have not been made (`signoff/pending`).
 
 A mismatch of the two pins' board capacitance moves the I/Q phase through the 1 kOhm
 and 20 pF pin network, whose corner is at 8 MHz (`python3 scripts/pin_network.py`):
@@ -197,9 +198,8 @@ the die's process corner as measured at test.
 
 ## Output noise
 
-The figures of this section are for the 1 MHz point and were made before the frequency
-plan (`make noise` of 2026-12-23). They have not been made again on the new ladders and
-amplifier.
+The noise of this release has not been estimated. The figures made before the frequency
+plan do not hold for the present amplifier and ladders, which are noisier.
 
 ngspice has no periodic noise analysis, and its devices are silent in transient. The
 figures below are therefore an estimate from `.noise` about one state of the cycle,
@@ -209,13 +209,6 @@ are the same in every state (another state gave 76.84 against 76.83 nV/sqrt(Hz) 
 The summer array is the schematic here, because the extracted array needs KLU and KLU
 breaks `.noise`. The kit's rppd and rhigh resistors give 4kTR within 0.1% in the same
 analysis, and cap_cmim is silent.
-
-| figure | tt | ss_cold | ff_hot | view, run |
-|---|---|---|---|---|
-| noise density at 1 MHz, out_i and out_q | 76.8 nV/sqrt(Hz) | 70.5 nV/sqrt(Hz) | 88.4 nV/sqrt(Hz) | schematic, `make noise` of 2026-12-23 |
-| noise from 1 kHz to 10 MHz | 190 uV rms | 168 uV rms | 228 uV rms | schematic, `make noise` of 2026-12-23 |
-| SNR in 1 kHz around 1 MHz, against 141 mV rms | 95.3 dB | 96.1 dB | 94.1 dB | schematic, `make noise` of 2026-12-23 |
-| share at 1 MHz: amplifier, vcm divider, ladder | 62, 35, 2.3% | 62, 35, 2.7% | 63, 34, 1.9% | schematic, `make noise` of 2026-12-23 |
 
 The band of 1 kHz to 10 MHz covers a square-wave demodulator at 1 MHz with its odd
 harmonics. The summer and the pin resistor each give under 0.3% of the noise power.
