@@ -881,10 +881,10 @@ Ladders tuned against the first-cut amplifier
 The 10 kHz point at ff_hot
   ``make plan`` stopped before its ff_hot runs, and the documents called them not
   run, but the 10 kHz point fails there: THD above -50 dBc and both fundamentals
-  above 220 mV. The sum node and the scaled ladder are clean at that corner, so the
-  distortion forms in the amplifier, and it is static and needs both the fast devices
-  and 85 C. The report that found it points to leakage of the off NMOS switches at
-  the virtual ground into the scaled pair's feedback of four 123 kOhm units; that
-  cause was not traced in this change. The excess amplitude follows from the small
+  above 220 mV. The report that found it saw the sum node and the scaled ladder clean
+  at that corner, and the distortion static, formed in the amplifier, and needing both
+  the fast devices and 85 C. It points to leakage of the off NMOS switches at the
+  virtual ground into the scaled pair's feedback of four 123 kOhm units. None of this
+  was run again or traced in this change. The excess amplitude follows from the small
   margin of the fundamental at tt. Not fixed yet: the datasheet says the point fails,
   and the row stays in ``signoff/pending``.

@@ -302,8 +302,8 @@ findings 11 to 25 name their own run.
      - top at 10 MHz (settle_pin_drift_uv, tt, CI, row at most 125 uV); the CPU record
      - the 10 MHz run ends 109.2 clocks in and took about 10 core-minutes; its pins drift 166 uV over the period against the row's 125 uV, listed in ``signoff/pending``
    * - 33
-     - At ff_hot the 10 kHz point fails: THD above -50 dBc, both fundamentals above 220 mV
+     - At ff_hot the 10 kHz point fails: THD above -50 dBc, fundamentals above 220 mV
      - serious
-     - not fixed; listed in ``signoff/pending``
-     - ``make plan`` at ff_hot (outside CI)
-     - -73.1 dBc, 219.5 mV (``make plan``, tt)
+     - not fixed; in ``signoff/pending``
+     - ``make plan`` at ff_hot, not yet run
+     - -73.1 dBc, 219.5 mV (``make plan`` of commit aaf454b, extracted summer)

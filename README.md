@@ -71,8 +71,9 @@ OPEN for denharm (not SIGNOFF PASS) in 176.8 core-minutes (176.1 user, 0.7 sys) 
 41.9 minutes, and SIGNOFF FAIL for summer_array, whose HD3 bench still instanced the
 ladder at its old ports, so .ci/run exited 2. The bench was mended in the next commit
 (HD3 -75.6 and -77.9 dBc at tt, `signoff sim`), and `signoff run
-signoff/summer_array.toml` on it gave SIGNOFF PASS, but no clean-clone `.ci/run` was run
-after that mend.
+signoff/summer_array.toml` on it gave SIGNOFF PASS. The clean-clone run of commit
+ca2f2c7, which changed documents only, gave SIGNOFF OPEN for denharm on the same four
+rows and SIGNOFF PASS for summer_array, and .ci/run exited 0.
 
 | figure | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
@@ -114,8 +115,11 @@ keeps to, and a 2-core machine at half this speed would need about 160 minutes, 
 CI's 120. Most of the rise comes from the ladders' 576 switch and keeper transistors,
 which the summer bench (30 seeds, about 100 s a seed against 59 s before) and every top
 run simulate, and from the two plan ends at tt. The top bench's own solver settings took
-16% off each of its runs (design notes). The overrun stands in `signoff/pending` as
-`ci_cpu`.
+16% off each of its runs (design notes). The clean-clone run of commit ca2f2c7, with
+nothing else on the machine, took 203.4 core-minutes (202.4 user, 0.9 sys) and 38.1
+minutes on the same 8 cores. Between the two runs only the summer array's HD3 bench
+changed (commit a3f22db), which had failed at once in the earlier run; the rise was not
+traced further. The overrun stands in `signoff/pending` as `ci_cpu`.
 
 No release check (`signoff run --release`) was run on this tree, since the pending list
 is not empty.
